@@ -4,7 +4,6 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 inject=1
-.option method=trap reltol=1e-3 rshunt=1e10 cshunt=1e-16
 
 * SUPPLY
 vsup vdd 0 {vdd}

@@ -5,7 +5,6 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 fcode=16 ocode=0 ton=2u toff=1
-.option method=trap reltol=1e-3 rshunt=1e10 cshunt=1e-16
 
 * INPUT STEPS
 * -0.25 V, 0 and +0.25 V differential about 0.6 V, each held for 10 whole periods and more

@@ -6,7 +6,6 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 fcode=16
-.option method=gear reltol=1e-3 rshunt=1e10 cshunt=1e-16
 
 * CELL
 vbat bat 0 {vdd}

@@ -1,6 +1,8 @@
 .subckt deadtime vdd vss en pwm drive_p_a drive_n_a gate_p_a gate_n_a drive_p_b drive_n_b gate_p_b gate_n_b
 
 * COMPLEMENT
+* Logic nodes below carry 10 fF, a routed-wire estimate that also keeps their edges near 100 ps,
+* so the simulator's step control sees each flip coming instead of jumping across it.
 * The true side passes two inverters and the complement one, all three the same size, so only one small
 * inverter's rise and fall mismatch is left in the differential output.
 XMinp pwm_n pwm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small pwm pin load
@@ -9,24 +11,24 @@ XMtp in_a pwm_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XMtn in_a pwm_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches XMcn
 XMcp in_b pwm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMtp
 XMcn in_b pwm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches XMtn
-Ccw_pwm_n pwm_n vss 2f
-Ccw_in_a in_a vss 3f
-Ccw_in_b in_b vss 3f
+Ccw_pwm_n pwm_n vss 10f
+Ccw_in_a in_a vss 10f
+Ccw_in_b in_b vss 10f
 
 * ENABLE BUFFER
 XMe1p en_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ squares up the slow en edge
 XMe1n en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ squares up the slow en edge
 XMe2p en_buf en_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives four gate inputs
 XMe2n en_buf en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives four gate inputs
-Ccw_en_n en_n vss 2f
-Ccw_en_buf en_buf vss 5f
+Ccw_en_n en_n vss 10f
+Ccw_en_buf en_buf vss 10f
 
 * SIDE A LOW REQUEST
 XMa1p off_a in_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nand2, minimum
 XMa2p off_a en_buf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nand2, minimum
 XMa1n off_a in_a a1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair, doubled
 XMa2n a1 en_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked pair, doubled
-Ccw_off_a off_a vss 2f
+Ccw_off_a off_a vss 10f
 
 * SIDE A P DRIVE
 * drive_p_a falls (P on) only once the N gate has been seen low through the delay.
@@ -57,16 +59,16 @@ XMa10p n_off_a sense_n_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34
 XMa10n n_off_a sense_n_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2:1 puts the threshold near mid-rail
 Ccw_sense_p_a sense_p_a vss 2f
 Ccw_sense_n_a sense_n_a vss 2f
-Ccw_p_off_an p_off_an vss 1f
-Ccw_p_off_a p_off_a vss 2f
-Ccw_n_off_a n_off_a vss 2f
+Ccw_p_off_an p_off_an vss 10f
+Ccw_p_off_a p_off_a vss 10f
+Ccw_n_off_a n_off_a vss 10f
 
 * SIDE B LOW REQUEST
 XMb1p off_b in_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as side A
 XMb2p off_b en_buf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as side A
 XMb1n off_b in_b b1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as side A
 XMb2n b1 en_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as side A
-Ccw_off_b off_b vss 2f
+Ccw_off_b off_b vss 10f
 
 * SIDE B P DRIVE
 XMb3p drive_p_b in_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as side A
@@ -95,7 +97,7 @@ XMb10p n_off_b sense_n_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34
 XMb10n n_off_b sense_n_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as side A
 Ccw_sense_p_b sense_p_b vss 2f
 Ccw_sense_n_b sense_n_b vss 2f
-Ccw_p_off_bn p_off_bn vss 1f
-Ccw_p_off_b p_off_b vss 2f
-Ccw_n_off_b n_off_b vss 2f
+Ccw_p_off_bn p_off_bn vss 10f
+Ccw_p_off_b p_off_b vss 10f
+Ccw_n_off_b n_off_b vss 10f
 .ends deadtime

@@ -48,11 +48,12 @@ class FakeTester:
     def set(self, vdd, temp, ftrim, otrim):
         self.vdd, self.temp, self.code = vdd, temp, (ftrim, otrim)
 
-    def duty_and_carrier(self):
+    def duty_and_carrier(self, khz=trim.SLOWEST_KHZ):
         assert (self.vdd, self.temp) == (1.2, 25.0)
+        assert khz <= 176.0 + 1.5 * self.code[0]
         return 0.51 + 0.001 * self.code[1], 176.0 + 1.5 * self.code[0]
 
-    def held(self):
+    def held(self, khz):
         duty, khz = 0.51 + 0.001 * self.code[1], 176.0 + 1.5 * self.code[0]
         return trim.dc_from_duty(duty, self.vdd), khz * 1.08
 
@@ -73,3 +74,11 @@ def test_transcript_values_and_failures():
     assert failures(text) == []
     bad = "meas tran a when v(outp)=0.6 rise=1 failed!\nError: no such vector v(q)\n"
     assert len(failures(bad)) == 2
+
+
+def test_run_length_holds_the_periods_at_the_slowest_carrier():
+    # 25 us settling, then up to one period to the first edge and 5 periods read, at 200 kHz
+    assert trim.run_length(5, 200.0) == pytest.approx(25e-6 + 6.2 * 5e-6)
+    assert trim.run_length(10, 100.0) > trim.run_length(10, 200.0)
+    with pytest.raises(ValueError):
+        trim.run_length(5, 0.0)

@@ -19,8 +19,11 @@ RECEIVER = 700.0 / (700.0 + 2 * 31.4)  # share of the bridge's DC that reaches t
 DEFAULT = (16, 0)  # (ftrim, signed otrim); the first reading also gives the raw offset
 CODE_B = (24, 8)
 SETTLED = 25e-6  # start-up after en, then whole periods are read
-TESTER_END = 52e-6  # 5 periods
-HELD_END = 77e-6  # 10 periods
+TESTER_PERIODS = 5
+HELD_PERIODS = 10
+SLOWEST_KHZ = 165.0  # lowest code-16 carrier that the generator is held to
+HELD_DRIFT = 0.9  # the held carrier may lie this far below the verify reading
+VERIFY_MARGIN = 0.95  # the trimmed carrier may miss its target by a step and a curve
 STEP = "20n"
 MAX_STEP = "10n"  # longer steps lose Newton convergence at comparator edges
 COMPOSED = ("ip/schmitt.sp", "ip/hbridge.sp", "ip/tokdrive.sp")
@@ -44,6 +47,14 @@ def solve(code_a, reading_a, code_b, reading_b, target, low, high):
         raise ValueError(f"codes {code_a} and {code_b} read the same, so no trim can be solved")
     code = code_a + (target - reading_a) * (code_b - code_a) / (reading_b - reading_a)
     return min(high, max(low, round(code)))
+
+
+def run_length(periods, khz):
+    """Seconds of simulation that hold the settling time, up to one period before the first rising
+    edge, and the periods read, at the slowest carrier expected."""
+    if khz <= 0:
+        raise ValueError(f"no run length for a carrier of {khz} kHz")
+    return SETTLED + (periods + 1.2) / (khz * 1e3)
 
 
 def composed(root):
@@ -84,22 +95,23 @@ class Tester:
         self.session.send([f"alterparam vdd={vdd}", f"alterparam fcode={ftrim}",
                            f"alterparam ocode={offset_pins(otrim)}", "reset", f"option temp={temp}"])
 
-    def duty_and_carrier(self):
-        """Bridge duty and carrier over 5 whole periods, at the conditions set."""
-        found = self.read(TESTER_END, 5, "tester")
+    def duty_and_carrier(self, khz=SLOWEST_KHZ):
+        """Bridge duty and carrier over 5 whole periods, at the conditions set; khz is the slowest
+        carrier expected, which sets the run's length."""
+        found = self.read(TESTER_PERIODS, khz, "tester")
         return found["tester_duty"], found["tester_khz"]
 
-    def held(self):
+    def held(self, khz):
         """DC that reaches the receiver and the carrier over 10 whole periods. The receiver's DC is the
         bridge's DC through the filter's resistive divider, so the filter need not settle."""
-        found = self.read(HELD_END, 10, "held")
+        found = self.read(HELD_PERIODS, khz * HELD_DRIFT, "held")
         return found["held_bridge"] * RECEIVER, found["held_khz"]
 
-    def read(self, end, periods, name):
+    def read(self, periods, khz, name):
         half = f"{self.vdd / 2:.6g}"
         start = f"{SETTLED * 1e6:g}u"
         text = self.session.send([
-            f"tran {STEP} {end} 0 {MAX_STEP}",
+            f"tran {STEP} {run_length(periods, khz) * 1e6:.4g}u 0 {MAX_STEP}",
             f"meas tran {name}_start when v(outp)={half} rise=1 td={start}",
             f"meas tran {name}_stop when v(outp)={half} rise={periods + 1} td={start}",
             f"let {name}_high = v(outp) gt {half}",
@@ -119,15 +131,15 @@ def sequence(tester, vdd, temp):
     tester.set(TEST_VDD, TEST_TEMP, *DEFAULT)
     duty_raw, khz_raw = tester.duty_and_carrier()
     tester.set(TEST_VDD, TEST_TEMP, *CODE_B)
-    duty_b, khz_b = tester.duty_and_carrier()
+    duty_b, khz_b = tester.duty_and_carrier(khz_raw)
     ftrim = solve(DEFAULT[0], khz_raw, CODE_B[0], khz_b, TARGET_KHZ, 0, 31)
     otrim = solve(DEFAULT[1], duty_raw, CODE_B[1], duty_b, 0.5, -31, 31)
 
     tester.set(TEST_VDD, TEST_TEMP, ftrim, otrim)
-    duty_test, khz_test = tester.duty_and_carrier()
+    duty_test, khz_test = tester.duty_and_carrier(VERIFY_MARGIN * min(khz_raw, khz_b, TARGET_KHZ))
 
     tester.set(vdd, temp, ftrim, otrim)
-    dc_held, khz_held = tester.held()
+    dc_held, khz_held = tester.held(khz_test)
     return {
         "offset_raw_mv": dc_from_duty(duty_raw, TEST_VDD) * 1e3,
         "carrier_raw_khz": khz_raw,
