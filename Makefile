@@ -2,15 +2,15 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-FIGURES := duty_slope|duty_idle|carrier_khz|supply_uw|receiver_uw|efficiency_pct
 
 .PHONY: sim test pytest signoff pending clean
 
-# Main job: the whole driver at the typical corner (transfer 0.19 ms, idle 0.15 ms, power 1.42 ms simulated)
+# Main job: the whole driver at the typical corner (transfer 0.19 ms, idle 0.15 ms, power 0.64 or
+# 1.17 ms simulated). The power bench takes its 1.1 V from the efficiency row.
 sim:
-	$(SIGNOFF) sim signoff/tokdrive.toml transfer --corner typical | grep -E '^ *($(FIGURES)) *='
-	$(SIGNOFF) sim signoff/tokdrive.toml idle --corner typical | grep -E '^ *($(FIGURES)) *='
-	$(SIGNOFF) sim signoff/tokdrive.toml power --corner typical --at vdd=1.1 | grep -E '^ *($(FIGURES)) *='
+	$(SIGNOFF) sim signoff/tokdrive.toml transfer --corner typical
+	$(SIGNOFF) sim signoff/tokdrive.toml idle --corner typical
+	$(SIGNOFF) sim signoff/tokdrive.toml power --corner typical
 
 test: pytest signoff pending
 

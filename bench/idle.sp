@@ -11,7 +11,7 @@ vinn sn 0 0.6
 rinp sp inp 1k
 rinn sn inn 1k
 
-.tran 20n 146u 0 10n
+.tran 20n 170u 0 5n
 
 .control
 set num_threads=1

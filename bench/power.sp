@@ -24,7 +24,7 @@ save v(outp) v(outn) v(rxp) v(rxn) v(vdd) v(bat) i(vsup)
 * TWO-POINT DC SLOPE
 * The bridge's own DC over whole periods, scaled by the filter's DC divider, so the filter
 * need not settle.
-tran 20n 115u 0 10n
+tran 20n 115u 0 5n
 let half = 0.5*v(bat)[0]
 let bridge = v(outp) - v(outn)
 meas tran pos_start when v(outp)=$&half rise=1 td=30u
@@ -34,6 +34,7 @@ meas tran neg_start when v(outp)=$&half rise=1 td=78u
 meas tran neg_stop when v(outp)=$&half rise=6 td=78u
 meas tran bridge_neg avg bridge from=$&neg_start to=$&neg_stop
 let gain = (bridge_pos - bridge_neg)/0.2*700/762.8
+set slope_gain = "$&gain"
 
 * FILTER GAIN AT 1 KHZ OVER DC
 * 2 x (1 mH, 31.4 ohm) into 700 ohm with 100 nF
@@ -43,38 +44,41 @@ let ratio = 762.8/sqrt((762.8 - w*w*2e-3*700*100e-9)^2 + (w*(2e-3 + 62.8*700*100
 * FIRST TONE
 * Power is read over half a 1 kHz period, which averages a sine's square exactly. The filter's
 * start transient from rest moves that average by less than 0.1 %, so reading starts with the tone.
+* Vectors belong to the plot that made them, so values kept across runs are shell variables.
 let target = sqrt(2*700*400e-6)
 let amplitude = target/(gain*ratio)
+set amplitude = "$&amplitude"
 alterparam slope=0
-alterparam tone=$&amplitude
+alterparam tone=$amplitude
 reset
-tran 20n 525u 0 10n
+tran 20n 525u 0 5n
 let rx = v(rxp,rxn)*v(rxp,rxn)/700
 let supply = v(vdd)*i(vsup)
 meas tran rx_power avg rx from=25u to=525u
 meas tran supply_power avg supply from=25u to=525u
-let tone_runs = 1
+set tone_runs = 1
 
 * CORRECTED TONE
 * Only when the first tone lands more than 1 % from 0.4 mW
 let miss = abs(rx_power/400e-6 - 1)
 if miss > 0.01
-  let amplitude = amplitude*sqrt(400e-6/rx_power)
-  alterparam tone=$&amplitude
+  let amplitude = $amplitude*sqrt(400e-6/rx_power)
+  set amplitude = "$&amplitude"
+  alterparam tone=$amplitude
   reset
-  tran 20n 525u 0 10n
+  tran 20n 525u 0 5n
   let rx = v(rxp,rxn)*v(rxp,rxn)/700
   let supply = v(vdd)*i(vsup)
   meas tran rx_power avg rx from=25u to=525u
   meas tran supply_power avg supply from=25u to=525u
-  let tone_runs = 2
+  set tone_runs = 2
 end
 
 let receiver_uw = rx_power*1e6
 let efficiency_pct = 100*rx_power/supply_power
-echo "slope_gain = $&gain"
-echo "tone_amplitude = $&amplitude"
-echo "tone_runs = $&tone_runs"
+echo "slope_gain = $slope_gain"
+echo "tone_amplitude = $amplitude"
+echo "tone_runs = $tone_runs"
 echo "receiver_uw = $&receiver_uw"
 echo "efficiency_pct = $&efficiency_pct"
 quit

@@ -14,7 +14,7 @@ vinn sn 0 sin(0.6 {-tone/2} 1k 100u)
 rinp sp inp 1k
 rinn sn inn 1k
 
-.tran 20n 300u 0 10n
+.tran 20n 300u 0 5n
 
 .control
 set num_threads=1
@@ -22,14 +22,22 @@ save v(outp) v(outn) v(rxp) v(rxn) v(vdd)
 run
 
 * DISABLED STATE
+* The DC that the stopped bridge leaves across the receiver is its differential average through
+* the filter's DC divider. The receiver itself still rings down from the tone (44 us envelope),
+* which no 20 us window averages out, so its peak is printed apart.
+let bridge = v(outp) - v(outn)
 let rx = v(rxp) - v(rxn)
-meas tran disabled_dc avg rx from=280u to=300u
+meas tran disabled_bridge avg bridge from=280u to=300u
+meas tran ring_max max rx from=280u to=300u
+meas tran ring_min min rx from=280u to=300u
 meas tran outp_high max v(outp) from=205u to=300u
 meas tran outn_high max v(outn) from=205u to=300u
-let disabled_dc_mv = disabled_dc*1000
+let disabled_dc_mv = disabled_bridge*1000*700/762.8
+let ring_mv = 500*(ring_max - ring_min)
 let disabled_out_mv = 500*(outp_high + outn_high + abs(outp_high - outn_high))
 echo "disabled_dc_mv = $&disabled_dc_mv"
 echo "disabled_out_mv = $&disabled_out_mv"
+echo "ring_mv = $&ring_mv"
 
 set wr_singlescale
 set wr_vecnames

@@ -7,13 +7,14 @@
 .param vdd=1.2 fcode=16 ocode=0 ton=2u toff=1
 
 * INPUT STEPS
-* -0.25 V, 0 and +0.25 V differential about 0.6 V, each held for 10 whole periods and more
-vinp sp 0 pwl(0 0.475 70u 0.475 71u 0.6 128u 0.6 129u 0.725)
-vinn sn 0 pwl(0 0.725 70u 0.725 71u 0.6 128u 0.6 129u 0.475)
+* -0.25 V, 0 and +0.25 V differential about 0.6 V. Each step holds its settling time and 11.2
+* periods of the slowest carrier (165 kHz), so that 10 whole periods are read inside it.
+vinp sp 0 pwl(0 0.475 84u 0.475 85u 0.6 159u 0.6 160u 0.725)
+vinn sn 0 pwl(0 0.725 84u 0.725 85u 0.6 159u 0.6 160u 0.475)
 rinp sp inp 1k
 rinn sn inn 1k
 
-.tran 20n 186u 0 10n
+.tran 20n 234u 0 5n
 
 .control
 set num_threads=1
@@ -27,11 +28,11 @@ let duty = v(outp) gt half
 meas tran start1 when v(outp)=$&half rise=1 td=16u
 meas tran stop1 when v(outp)=$&half rise=11 td=16u
 meas tran duty_neg avg duty from=$&start1 to=$&stop1
-meas tran start2 when v(outp)=$&half rise=1 td=76u
-meas tran stop2 when v(outp)=$&half rise=11 td=76u
+meas tran start2 when v(outp)=$&half rise=1 td=91u
+meas tran stop2 when v(outp)=$&half rise=11 td=91u
 meas tran duty_idle avg duty from=$&start2 to=$&stop2
-meas tran start3 when v(outp)=$&half rise=1 td=134u
-meas tran stop3 when v(outp)=$&half rise=11 td=134u
+meas tran start3 when v(outp)=$&half rise=1 td=166u
+meas tran stop3 when v(outp)=$&half rise=11 td=166u
 meas tran duty_pos avg duty from=$&start3 to=$&stop3
 let duty_slope = (duty_pos - duty_neg)/0.5
 let carrier_khz = 10/(stop2 - start2)/1000

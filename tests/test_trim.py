@@ -13,12 +13,6 @@ def test_offset_pins_sign_and_magnitude():
         trim.offset_pins(32)
 
 
-def test_dc_from_duty_sign_and_scale():
-    assert trim.dc_from_duty(0.5, 1.2) == 0
-    assert trim.dc_from_duty(0.501, 1.2) * 1e3 == pytest.approx(2.4 * 700 / 762.8, rel=1e-6)
-    assert trim.dc_from_duty(0.499, 1.2) < 0
-
-
 def test_solve_known_answer_in_both_orders():
     # 190 kHz at code 8 and 214 kHz at code 24: 1.5 kHz a code, 200 kHz at 14.67
     assert trim.solve(8, 190.0, 24, 214.0, 200.0, 0, 31) == 15
@@ -39,8 +33,8 @@ def test_solve_refuses_flat_readings():
 
 
 class FakeTester:
-    """Readings from a linear part: duty 0.51 - 0.001 x otrim, carrier 180 kHz + 1.5 kHz x ftrim,
-    and at the held corner the carrier moves up by 8 %."""
+    """Readings from a linear part: 10 mV at the receiver less 1 mV a code of otrim, carrier 176 kHz
+    plus 1.5 kHz a code of ftrim, and at the held corner the carrier moves up by 8 %."""
 
     def __init__(self):
         self.vdd, self.temp, self.code = None, None, None
@@ -48,14 +42,13 @@ class FakeTester:
     def set(self, vdd, temp, ftrim, otrim):
         self.vdd, self.temp, self.code = vdd, temp, (ftrim, otrim)
 
-    def duty_and_carrier(self, khz=trim.SLOWEST_KHZ):
+    def offset_and_carrier(self, khz=trim.SLOWEST_KHZ):
         assert (self.vdd, self.temp) == (1.2, 25.0)
         assert khz <= 176.0 + 1.5 * self.code[0]
-        return 0.51 + 0.001 * self.code[1], 176.0 + 1.5 * self.code[0]
+        return 0.010 + 0.001 * self.code[1], 176.0 + 1.5 * self.code[0]
 
     def held(self, khz):
-        duty, khz = 0.51 + 0.001 * self.code[1], 176.0 + 1.5 * self.code[0]
-        return trim.dc_from_duty(duty, self.vdd), khz * 1.08
+        return 0.010 + 0.001 * self.code[1], (176.0 + 1.5 * self.code[0]) * 1.08
 
 
 def test_sequence_reads_the_carrier_in_the_held_run():
@@ -64,7 +57,7 @@ def test_sequence_reads_the_carrier_in_the_held_run():
     assert figures["otrim_code"] == -10
     assert figures["carrier_test_khz"] == pytest.approx(200.0)
     assert figures["carrier_khz"] == pytest.approx(216.0)
-    assert figures["offset_raw_mv"] == pytest.approx(0.02 * 1.2 * trim.RECEIVER * 1e3)
+    assert figures["offset_raw_mv"] == pytest.approx(10.0)
     assert figures["offset_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
@@ -78,7 +71,16 @@ def test_transcript_values_and_failures():
 
 def test_run_length_holds_the_periods_at_the_slowest_carrier():
     # 25 us settling, then up to one period to the first edge and 5 periods read, at 200 kHz
-    assert trim.run_length(5, 200.0) == pytest.approx(25e-6 + 6.2 * 5e-6)
-    assert trim.run_length(10, 100.0) > trim.run_length(10, 200.0)
+    assert trim.run_length(25e-6, 5, 200.0) == pytest.approx(25e-6 + 6.2 * 5e-6)
+    assert trim.run_length(25e-6, 10, 100.0) > trim.run_length(25e-6, 10, 200.0)
     with pytest.raises(ValueError):
-        trim.run_length(5, 0.0)
+        trim.run_length(25e-6, 5, 0.0)
+
+
+def test_receiver_dc_sign_and_scale():
+    # outp high 0.1 % of the period longer than outn, on 1.2 V: 1.2 mV at the bridge
+    assert trim.receiver_dc(0.001, 1.2) * 1e3 == pytest.approx(1.2 * 700 / 762.8, rel=1e-6)
+    assert trim.receiver_dc(-0.001, 1.2) < 0
+    assert trim.receiver_dc(0.0, 1.2) == 0
+    with pytest.raises(ValueError):
+        trim.receiver_dc(1.5, 1.2)

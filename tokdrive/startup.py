@@ -17,7 +17,7 @@ def main():
         inside = wave["time"] <= TONE
         time, outp = wave["time"][inside], wave["v(outp)"][inside]
         level = float(wave["v(vdd)"][inside].mean()) / 2
-        seconds = startup_time(time, outp, level, ENABLE, settled_from=TONE - 30e-6)
+        seconds = startup_time(time, outp, level, ENABLE, settled_from=TONE - 40e-6)
     except WaveformError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1

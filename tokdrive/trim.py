@@ -1,8 +1,8 @@
 """Production trim of idle offset and carrier, run as a tester sequence on one mismatch sample.
 
-At 25 C and 1.2 V: read the bridge duty and period at two code pairs, solve each trim linearly,
-verify once. Then hold the codes at the corner's supply and temperature and read the settled DC
-across the receiver and the carrier there.
+At 25 C and 1.2 V: read the DC across the receiver and the period at two code pairs, solve each
+trim linearly, verify once. Then hold the codes at the corner's supply and temperature and read
+the DC across the receiver and the carrier there.
 """
 
 import os
@@ -18,14 +18,15 @@ TARGET_KHZ = 200.0
 RECEIVER = 700.0 / (700.0 + 2 * 31.4)  # share of the bridge's DC that reaches the receiver
 DEFAULT = (16, 0)  # (ftrim, signed otrim); the first reading also gives the raw offset
 CODE_B = (24, 8)
-SETTLED = 25e-6  # start-up after en, then whole periods are read
+SETTLED = 25e-6  # start-up after en, then the tester reads whole periods
+HELD_SETTLED = 50e-6  # the held reading waits out most of the filter's start-up ring
 TESTER_PERIODS = 5
 HELD_PERIODS = 10
 SLOWEST_KHZ = 165.0  # lowest code-16 carrier that the generator is held to
 HELD_DRIFT = 0.9  # the held carrier may lie this far below the verify reading
 VERIFY_MARGIN = 0.95  # the trimmed carrier may miss its target by a step and a curve
 STEP = "20n"
-MAX_STEP = "10n"  # longer steps lose Newton convergence at comparator edges
+MAX_STEP = "5n"  # longer steps let a comparator or latch flip fall inside one step, where Newton can fail
 COMPOSED = ("ip/schmitt.sp", "ip/hbridge.sp", "ip/tokdrive.sp")
 
 
@@ -36,11 +37,6 @@ def offset_pins(code):
     return abs(code) + 32 * (code < 0)
 
 
-def dc_from_duty(duty, vdd):
-    """Volts across the receiver that a bridge duty gives, as the tester reads it."""
-    return (2 * duty - 1) * vdd * RECEIVER
-
-
 def solve(code_a, reading_a, code_b, reading_b, target, low, high):
     """The code where a straight line through two readings meets target, rounded and clamped."""
     if reading_a == reading_b:
@@ -49,12 +45,20 @@ def solve(code_a, reading_a, code_b, reading_b, target, low, high):
     return min(high, max(low, round(code)))
 
 
-def run_length(periods, khz):
+def run_length(settled, periods, khz):
     """Seconds of simulation that hold the settling time, up to one period before the first rising
     edge, and the periods read, at the slowest carrier expected."""
     if khz <= 0:
         raise ValueError(f"no run length for a carrier of {khz} kHz")
-    return SETTLED + (periods + 1.2) / (khz * 1e3)
+    return settled + (periods + 1.2) / (khz * 1e3)
+
+
+def receiver_dc(duty_difference, supply):
+    """Volts that reach the receiver from the bridge, given the time outp is high less the time
+    outn is high, as a share of the period, and the pin supply over the same periods."""
+    if not -1 <= duty_difference <= 1:
+        raise ValueError(f"a duty difference of {duty_difference} is not a share of a period")
+    return duty_difference * supply * RECEIVER
 
 
 def composed(root):
@@ -74,7 +78,7 @@ def deck(root, header, netlist):
         composed(root),
         f'.include "{root}/bench/world.sp"',
         ".param fcode=16 ocode=0 ton=2u toff=1",
-        ".save v(outp) v(outn)",
+        ".save v(outp) v(outn) v(vdd)",
         "vinp sp 0 0.6",
         "vinn sn 0 0.6",
         "rinp sp inp 1k",
@@ -95,55 +99,54 @@ class Tester:
         self.session.send([f"alterparam vdd={vdd}", f"alterparam fcode={ftrim}",
                            f"alterparam ocode={offset_pins(otrim)}", "reset", f"option temp={temp}"])
 
-    def duty_and_carrier(self, khz=SLOWEST_KHZ):
-        """Bridge duty and carrier over 5 whole periods, at the conditions set; khz is the slowest
-        carrier expected, which sets the run's length."""
-        found = self.read(TESTER_PERIODS, khz, "tester")
-        return found["tester_duty"], found["tester_khz"]
+    def offset_and_carrier(self, khz=SLOWEST_KHZ):
+        """DC that reaches the receiver and the carrier over 5 whole periods, at the conditions set;
+        khz is the slowest carrier expected, which sets the run's length."""
+        return self.read(SETTLED, TESTER_PERIODS, khz, "tester")
 
     def held(self, khz):
-        """DC that reaches the receiver and the carrier over 10 whole periods. The receiver's DC is the
-        bridge's DC through the filter's resistive divider, so the filter need not settle."""
-        found = self.read(HELD_PERIODS, khz * HELD_DRIFT, "held")
-        return found["held_bridge"] * RECEIVER, found["held_khz"]
+        """DC that reaches the receiver and the carrier over 10 whole periods."""
+        return self.read(HELD_SETTLED, HELD_PERIODS, khz * HELD_DRIFT, "held")
 
-    def read(self, periods, khz, name):
+    def read(self, settled, periods, khz, name):
+        """The receiver's DC from the two outputs' duties, which the filter's ringing after start-up
+        moves far less than it moves the bridge's average voltage (through the devices' Ron)."""
         half = f"{self.vdd / 2:.6g}"
-        start = f"{SETTLED * 1e6:g}u"
+        start = f"{settled * 1e6:g}u"
         text = self.session.send([
-            f"tran {STEP} {run_length(periods, khz) * 1e6:.4g}u 0 {MAX_STEP}",
+            f"tran {STEP} {run_length(settled, periods, khz) * 1e6:.4g}u 0 {MAX_STEP}",
             f"meas tran {name}_start when v(outp)={half} rise=1 td={start}",
             f"meas tran {name}_stop when v(outp)={half} rise={periods + 1} td={start}",
-            f"let {name}_high = v(outp) gt {half}",
-            f"meas tran {name}_duty avg {name}_high from=$&{name}_start to=$&{name}_stop",
-            f"let {name}_diff = v(outp) - v(outn)",
-            f"meas tran {name}_bridge avg {name}_diff from=$&{name}_start to=$&{name}_stop",
+            f"let {name}_both = (v(outp) gt {half}) - (v(outn) gt {half})",
+            f"meas tran {name}_duty avg {name}_both from=$&{name}_start to=$&{name}_stop",
+            f"meas tran {name}_supply avg v(vdd) from=$&{name}_start to=$&{name}_stop",
             f"let {name}_khz = {periods}/({name}_stop-{name}_start)/1000",
             f"print {name}_duty",
-            f"print {name}_bridge",
+            f"print {name}_supply",
             f"print {name}_khz",
         ])
-        return values(text)
+        found = values(text)
+        return receiver_dc(found[f"{name}_duty"], found[f"{name}_supply"]), found[f"{name}_khz"]
 
 
 def sequence(tester, vdd, temp):
     """The tester steps, then the held run. Returns the figures to print."""
     tester.set(TEST_VDD, TEST_TEMP, *DEFAULT)
-    duty_raw, khz_raw = tester.duty_and_carrier()
+    dc_raw, khz_raw = tester.offset_and_carrier()
     tester.set(TEST_VDD, TEST_TEMP, *CODE_B)
-    duty_b, khz_b = tester.duty_and_carrier(khz_raw)
+    dc_b, khz_b = tester.offset_and_carrier(khz_raw)
     ftrim = solve(DEFAULT[0], khz_raw, CODE_B[0], khz_b, TARGET_KHZ, 0, 31)
-    otrim = solve(DEFAULT[1], duty_raw, CODE_B[1], duty_b, 0.5, -31, 31)
+    otrim = solve(DEFAULT[1], dc_raw, CODE_B[1], dc_b, 0.0, -31, 31)
 
     tester.set(TEST_VDD, TEST_TEMP, ftrim, otrim)
-    duty_test, khz_test = tester.duty_and_carrier(VERIFY_MARGIN * min(khz_raw, khz_b, TARGET_KHZ))
+    dc_test, khz_test = tester.offset_and_carrier(VERIFY_MARGIN * min(khz_raw, khz_b, TARGET_KHZ))
 
     tester.set(vdd, temp, ftrim, otrim)
     dc_held, khz_held = tester.held(khz_test)
     return {
-        "offset_raw_mv": dc_from_duty(duty_raw, TEST_VDD) * 1e3,
+        "offset_raw_mv": dc_raw * 1e3,
         "carrier_raw_khz": khz_raw,
-        "offset_test_mv": dc_from_duty(duty_test, TEST_VDD) * 1e3,
+        "offset_test_mv": dc_test * 1e3,
         "carrier_test_khz": khz_test,
         "ftrim_code": ftrim,
         "otrim_code": otrim,
