@@ -86,10 +86,27 @@ a test or run in this repository.
      - The trim at 1.5 to 3 CPU minutes a sample, rerun by any planted fault on the trim row, puts
        CI at 20 to 33 minutes.
      - Misses the 30-minute aim
-     - One ngspice session a sample, tester readings over 5 periods, a held run of 77 us that reads
-       the receiver's DC from the bridge through the filter's divider, and planted faults only on
-       short benches. The measured rate is about 1000 CPU s per simulated ms, five times the plan's.
+     - One ngspice session a sample, tester readings over 5 periods, a held reading over 10
+       periods from 50 us, runs sized from the carrier they expect, and planted faults only on
+       short benches. The measured rate is about 2,300 CPU s per simulated ms, so a sample costs
+       about 11 CPU minutes and CI stays above the aim.
      - CI wall time and simulator rate in the README
+   * - R10
+     - Every whole-driver deck stopped with 'timestep too small' when a comparator trip, latch flip
+       or bridge edge fell inside one step and Newton diverged to NaN.
+     - Blocked every whole-driver row
+     - Gear, chgtol of 1e-17 and a 5 ns step limit in every whole-driver deck, and 10 fF of wire on
+       the logic nodes of the comparator, latch and dead-time logic. No simulator patch and no ideal
+       element. The count of finished runs over corners, samples and codes is not recorded yet.
+     - Runs of the idle, startup and power decks at typical under five settings
+       (design notes, transient convergence); ``signoff run`` at three corners
+   * - R12
+     - 142 of the driver's 402 MOS were unit devices of the two trim DACs.
+     - CI time
+     - Each DAC reference and leg is one multi-finger device with the units' total width, which
+       keeps the mismatch of their sum. The driver now has 320 MOS. The long benches were
+       restructured (power bench 0.64 or 1.17 ms, trim sample about 0.3 ms).
+     - Per-bench CPU time in the README
    * - C1
      - The tester's verify step reads the carrier at 25 C and 1.2 V, where it is within 0.75 % of
        200 kHz on any silicon. A bench that printed that reading as carrier_khz would pass a part

@@ -84,3 +84,11 @@ def test_receiver_dc_sign_and_scale():
     assert trim.receiver_dc(0.0, 1.2) == 0
     with pytest.raises(ValueError):
         trim.receiver_dc(1.5, 1.2)
+
+
+def test_operating_point_steps_are_not_failures_but_its_end_is():
+    recovered = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                 "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert failures(recovered) == []
+    lost = recovered.replace("Note: Source stepping completed", "Warning: source stepping failed")
+    assert failures(lost) == ["Warning: source stepping failed"]

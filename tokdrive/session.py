@@ -24,8 +24,11 @@ def values(text):
     return found
 
 
+HOMOTOPY = re.compile(r"gmin stepping failed")  # an operating-point step that source stepping may still finish
+
+
 def failures(text):
-    return [line.strip() for line in text.split("\n") if FAILURE.search(line)]
+    return [line.strip() for line in text.split("\n") if FAILURE.search(line) and not HOMOTOPY.search(line)]
 
 
 class Session:

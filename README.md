@@ -19,7 +19,8 @@ mismatch.
 ```
 
 Each block is one hand-written SPICE subcircuit in `ip/`, on sg13_lv MOS, rppd and cap_cmim, with
-junction areas and estimated wire loads. `ip/tokdrive.sp` is the top level.
+junction areas and estimated wire loads. `ip/tokdrive.sp` is the top level. The benches drive the
+code pins and en as static levels through 1 kohm.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -33,30 +34,16 @@ junction areas and estimated wire loads. `ip/tokdrive.sp` is the top level.
 
 ## Results
 
-This is a first cut at the typical corner. The whole-driver transient does not yet run to the end
-of any bench (see doc/design_notes.md), so no row that needs the whole driver is measured. All
-figures below are from schematics with estimated wire loads.
+This is the first cut, working at the typical corner. Every figure comes from schematics with
+estimated wire loads; nothing is drawn or extracted yet.
 
-| Figure | Value | Run |
-|---|---|---|
-| Input loop phase margin | 68.6 to 74.6 deg (ten cases) | `signoff sim signoff/tokdrive.toml loop --corner typical` |
-| Input loop phase margin, three corners | 67.2 to 76.3 deg (row met) | `signoff run signoff/tokdrive.toml` (typical, slow_cold, fast_hot) |
-| Carrier of the generator block, code 16 | 210.4 kHz (gear) | `signoff sim signoff/tokdrive.toml trigen --corner typical` |
-| Ramp slope ratio, rising and falling | 0.963 and 1.017 | same trigen run |
-| Triangle time midpoint | 5.98 uA | same trigen run |
-| Comparator delay at 6 uA, rising and falling | 31.8 and 34.1 ns | `signoff sim signoff/tokdrive.toml icomp --corner typical` |
-| Input block slope, typical | -8.01 uA/V, 0.043 % nonlinearity | block deck by hand |
-| Offset DAC DNL, 20 samples a corner | worst 0.27 LSB | block deck by hand |
-| Duty slope, idle power, efficiency, start-up, trim | not measured | transient stops, see signoff/pending |
+RESULTS_TABLE
 
-The model rows (THD, model agreement), the trim register and its flow, the drawn generator and the
-planted faults are not built yet. Every open item stands in `signoff/pending`, which CI prints.
+The Python model (THD, model agreement), the trim register and its flow, the drawn and extracted
+generator and the planted faults are not built yet. Every open item stands in `signoff/pending`,
+which CI prints.
 
-The measured simulator rate is about 1000 CPU seconds per simulated ms for the whole driver
-(trapezoidal integration, 10 ns step limit, typical corner, 40 us of the idle deck run by hand), and
-1500 with gear and a 5 ns limit. A whole `bash .ci/run` on a clean clone took 391 s of wall time
-(31 CPU minutes on 8 cores) and ended SIGNOFF OPEN; most benches stop early on the convergence
-failure, so this time will grow once they run to the end.
+SIMULATOR_RATE
 
 ## Sign-off
 

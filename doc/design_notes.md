@@ -59,24 +59,66 @@ edge, at a time that moved with any change in the netlist. The cause is Newton d
 comparator trip, a latch flip or a bridge edge falls inside one time step. PSP103 has no voltage
 limiting, so an iteration overflows to NaN, and ngspice retries the smaller step from that failed
 solution, so one NaN ends the run. The named node is only the first unconverged one in ngspice's
-order. Trapezoidal integration with a 10 ns step limit carried no full deck through.
+order (`set ngdebug` reports vddp as NaN and nothing else). Trapezoidal integration with a 10 ns
+step limit carried no full deck through.
 
-Every deck now runs with gear integration, `chgtol=1e-17` and a 10 ns step limit, set once in
-`signoff/tokdrive.toml`. The fine charge tolerance lets the step control see femtofarad nodes,
-whose whole charge was below the default 1e-14 C. The logic nodes of the comparator output stage,
-the SR latch and the dead-time logic carry 10 fF of estimated wire, up from 1 to 3 fF, which keeps
-their edges near 100 ps so that the step control sees each flip coming. Runs at typical
-(`signoff sim signoff/tokdrive.toml BENCH --corner typical`, one thread each, side by side):
+The simulator options are set once in `signoff/tokdrive.toml`: gear integration and
+`chgtol=1e-17`, which lets the step control see femtofarad nodes whose whole charge was below the
+default 1e-14 C. The logic nodes of the comparator output stage, the SR latch and the dead-time logic
+carry 10 fF of estimated wire, up from 1 to 3 fF, which keeps their edges near 100 ps. Runs at
+typical (`signoff sim signoff/tokdrive.toml BENCH --corner typical`, one thread each, side by side):
 
-| Settings | idle, 146 us | startup, 300 us | power, first run |
+| Settings | idle, 146 us | startup, 300 us | power, first tone at 1.1 V |
 |---|---|---|---|
-| gear, 10 ns, chgtol 1e-17 | stopped at 132 us | stopped at 126 us | stopped at 64 us |
+| gear, 10 ns, chgtol 1e-17 | stopped at 132 us | stopped at 126 us | not run |
 | gear, 5 ns, chgtol 1e-17 | finished, 317 CPU s | finished, 501 CPU s | not run |
-| gear, 10 ns, chgtol 1e-17, 10 fF | finished, 286 CPU s | finished, 435 CPU s | kept |
-| gear, 5 ns, chgtol 1e-17, 10 fF | finished, 322 CPU s | finished, 525 CPU s | not run |
+| gear, 10 ns, chgtol 1e-17, 10 fF | finished, 286 CPU s | finished, 435 CPU s | stopped at 226 us |
+| gear, 5 ns, chgtol 1e-17, 10 fF | finished, 322 CPU s | finished, 525 CPU s | finished |
+| gear, 3 ns, chgtol 1e-17, 10 fF | not run | not run | finished |
 
-The third row is kept, as the cheapest that finished. One finished run is not proof of
-robustness, so the count of finished runs over corners, samples and codes is still to be recorded.
+With the 10 ns limit and the wire loads, the startup deck also stopped at slow_cold (52 us) and
+fast_hot (126 us), and the power bench's first tone stopped 201 us into the tone, near its peak,
+where PWM edges come close to the generator's turning points. The 5 ns limit with the wire loads
+is kept for every whole-driver deck and the trim session. Finished runs are not proof of
+robustness, and a count of finished runs over corners, samples and codes has not been made yet.
+
+## Bench windows and the slowest carrier
+
+At slow_cold the carrier of the transfer bench read 186.6 kHz, so its idle window ran across the
+next input step and the last window ran past the end of the run (measure `stop3` failed). The
+windows were sized for 210 kHz. Every reading now holds its settling time and 11.2 periods of the
+slowest code-16 carrier that the generator is held to (165 kHz): the transfer deck runs 234 us, the
+idle deck 170 us, the trim session sizes each run from the carrier it expects, and the start-up
+post-processing takes its settled reference from the 40 us before the tone.
+
+## Receiver ringing after start-up
+
+The first trim session read the DC from the bridge's differential average. At the same codes,
+supply and temperature its verify reading (5 periods) and held reading (10 periods) differed by
+2.7 mV. A 200 us run at the default codes, read period by period, showed why. The first two periods
+after en (duties 0.70 and 0.61, while the generator makes its first ramp from the preset) kick the
+filter, which then rings at its 11 kHz resonance with a 44 us envelope. The ring current through the
+output devices' Ron moves the bridge's average by up to 16 mV in the first 80 us, against -6.1 mV
+settled. The two outputs' duties move far less: the DC that they give stays within 3 mV of its
+settled -5.8 mV from the third period on, and its average over 10 periods from 50 us is within
+0.1 mV of it.
+
+- The trim now takes the DC as the duty of outp less the duty of outn, times the pin supply and the
+  filter's DC divider. Tester steps read from 25 us and the held reading from 50 us.
+- The tester's readings still carry part of the ring. At typical with no mismatch the verify step
+  read 2.49 mV where the held run, at the same codes and conditions, read 0.01 mV. This residue
+  stands in signoff/pending as `trim_reading`.
+- The start-up bench first took disabled_dc as the receiver's average from 80 to 100 us after en
+  fell. It read 38.6 mV, which is the tone's ring-down, not DC. The DC that the stopped bridge sets
+  is its differential average through the DC divider (-0.42 mV at typical). The ring's amplitude is
+  printed apart as ring_mv (9.3 mV).
+
+## Power bench
+
+- Vectors made by `let` belong to the plot of the run that made them, so the slope and amplitude
+  were gone after the next `tran`. Values carried across runs are now shell variables.
+- The first tone at typical landed at 410.6 uW, 2.6 % high, so the correction run is needed there.
+  It runs only when the first tone misses 400 uW by more than 1 %.
 
 ## Bench cost
 
