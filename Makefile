@@ -5,8 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test pytest signoff pending clean
 
-# Main job: the whole driver at the typical corner (transfer 0.19 ms, idle 0.15 ms, power 0.64 or
-# 1.17 ms simulated). The power bench takes its 1.1 V from the efficiency row.
+# Main job: the whole driver at the typical corner. Simulated time and CPU at typical: transfer
+# 0.23 ms, 540 s; idle 0.17 ms, 370 s; power 0.64 or 1.17 ms, 2,500 s. The power bench takes its
+# 1.1 V from the efficiency row.
 sim:
 	$(SIGNOFF) sim signoff/tokdrive.toml transfer --corner typical
 	$(SIGNOFF) sim signoff/tokdrive.toml idle --corner typical

@@ -82,6 +82,17 @@ echo "d_dn_6_ns = $&d_dn_6_ns"
 echo "d_dn_10_ns = $&d_dn_10_ns"
 echo "up_match_ns = $&up_match_ns"
 echo "dn_match_ns = $&dn_match_ns"
+
+* JUDGED FIGURES
+* Every delay under one name, and both level matches under another
+echo "delay_ns = $&d_up_2_ns"
+echo "delay_ns = $&d_up_6_ns"
+echo "delay_ns = $&d_up_10_ns"
+echo "delay_ns = $&d_dn_2_ns"
+echo "delay_ns = $&d_dn_6_ns"
+echo "delay_ns = $&d_dn_10_ns"
+echo "match_ns = $&up_match_ns"
+echo "match_ns = $&dn_match_ns"
 * batch mode would run the analysis again after this block
 quit
 .endc

@@ -47,14 +47,31 @@ meas tran t_last when v(vctrl)=0.6 rise=12
 let trigen_khz = 10/(t_last - t_first)/1e3
 print trigen_khz
 
+* TURNING POINTS
+meas tran i_lo min i(vitri) from=$&t_first to=$&t_last
+meas tran i_hi max i(vitri) from=$&t_first to=$&t_last
+let itri_lo_ua = i_lo*1e6
+let itri_hi_ua = i_hi*1e6
+print itri_lo_ua
+print itri_hi_ua
+
+* RAMP LEVELS
+* Slopes are read over the first and last eighths of the swing, between 1/16 and 3/16 of it
+* from each turning point, so that they follow the turning points wherever the corner puts them
+let span = i_hi - i_lo
+let l_lo1 = i_lo + 0.0625*span
+let l_lo2 = i_lo + 0.1875*span
+let l_hi1 = i_lo + 0.8125*span
+let l_hi2 = i_lo + 0.9375*span
+
 * RISING RAMP
 * vctrl falls at the start of a rising ramp and rises at its end
 meas tran t_up when v(vctrl)=0.6 fall=8
 meas tran t_top when v(vctrl)=0.6 rise=1 td=$&t_up
-meas tran r25 when i(vitri)=2.5u rise=1 td=$&t_up
-meas tran r35 when i(vitri)=3.5u rise=1 td=$&t_up
-meas tran r85 when i(vitri)=8.5u rise=1 td=$&t_up
-meas tran r95 when i(vitri)=9.5u rise=1 td=$&t_up
+meas tran r25 when i(vitri)=$&l_lo1 rise=1 td=$&t_up
+meas tran r35 when i(vitri)=$&l_lo2 rise=1 td=$&t_up
+meas tran r85 when i(vitri)=$&l_hi1 rise=1 td=$&t_up
+meas tran r95 when i(vitri)=$&l_hi2 rise=1 td=$&t_up
 let slope_ratio = (r35 - r25)/(r95 - r85)
 print slope_ratio
 let t_mid = (t_up + t_top)/2
@@ -63,20 +80,12 @@ let itri_mid_ua = itri_mid*1e6
 print itri_mid_ua
 
 * FALLING RAMP
-meas tran f95 when i(vitri)=9.5u fall=1 td=$&t_top
-meas tran f85 when i(vitri)=8.5u fall=1 td=$&t_top
-meas tran f35 when i(vitri)=3.5u fall=1 td=$&t_top
-meas tran f25 when i(vitri)=2.5u fall=1 td=$&t_top
+meas tran f95 when i(vitri)=$&l_hi2 fall=1 td=$&t_top
+meas tran f85 when i(vitri)=$&l_hi1 fall=1 td=$&t_top
+meas tran f35 when i(vitri)=$&l_lo2 fall=1 td=$&t_top
+meas tran f25 when i(vitri)=$&l_lo1 fall=1 td=$&t_top
 let slope_ratio = (f25 - f35)/(f85 - f95)
 print slope_ratio
-
-* TURNING POINTS
-meas tran i_lo min i(vitri) from=$&t_first to=$&t_last
-meas tran i_hi max i(vitri) from=$&t_first to=$&t_last
-let itri_lo_ua = i_lo*1e6
-let itri_hi_ua = i_hi*1e6
-print itri_lo_ua
-print itri_hi_ua
 * batch mode would run the analysis again after this block
 quit
 .endc

@@ -25,8 +25,8 @@ a test or run in this repository.
      - Inversion coefficient of at most 0.01 at Imax and 70 C (loop at a tenth of the current,
        copied up 1:10). The audio midpoint is the simulated time midpoint of the triangle, and the
        model takes the simulated ramp shape.
-     - ``trigen`` bench (slope_ratio, itri_mid_ua); idle duty in ``transfer``; ``thd`` row once the
-       model exists
+     - ``trigen`` bench (row ramp_straightness on slope_ratio, and itri_mid_ua); idle duty in
+       ``transfer``; ``thd`` row once the model exists
    * - R2
      - Ctri from the ideal formula (9 pF) gives a period 1.22 times too long, about 160 kHz at code
        16, and the top code reaches only 177 kHz at slow_cold.
@@ -42,7 +42,8 @@ a test or run in this repository.
      - Risk to function_typical, offset and carrier
      - Cascoded comparison node; delay targets of 20 ns and a level match within 2 ns; rppd sized
        from the simulated slope with every term counted.
-     - ``icomp`` bench at 2, 6 and 10 uA; ``transfer`` bench
+     - ``icomp`` bench at 2, 6 and 10 uA (rows comparator_delay and comparator_match);
+       ``transfer`` bench
    * - R4
      - A sample at a raw offset of 15 mV at fast_hot drifts 1.9 mV, because Vt mismatch is constant
        over temperature while the span is PTAT. Offset-binary trim coding puts zero at the major
@@ -113,5 +114,7 @@ a test or run in this repository.
        whose carrier moves 8 % at 70 C and 1.3 V.
      - Carrier drift after trim would go unchecked
      - carrier_khz is read in the held run, at the corner's supply and temperature, over 10 whole
-       periods. The verify reading is printed as carrier_test_khz.
-     - ``trim`` bench; unit test ``test_sequence_reads_the_carrier_in_the_held_run``
+       periods. The verify reading is printed as carrier_test_khz. The locked trim rows take their
+       samples at typical only, so rows of our own hold the codes at slow_cold and fast_hot.
+     - ``trim`` bench (rows carrier_held and offset_held at slow_cold and fast_hot); unit test
+       ``test_sequence_reads_the_carrier_in_the_held_run``

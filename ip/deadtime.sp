@@ -1,7 +1,7 @@
 .subckt deadtime vdd vss en pwm drive_p_a drive_n_a gate_p_a gate_n_a drive_p_b drive_n_b gate_p_b gate_n_b
 
 * COMPLEMENT
-* Logic nodes below carry 10 fF, a routed-wire estimate that also keeps their edges near 100 ps,
+* Logic nodes below carry 10 fF, a routed-wire estimate that also slows their edges,
 * so the simulator's step control sees each flip coming instead of jumping across it.
 * The true side passes two inverters and the complement one, all three the same size, so only one small
 * inverter's rise and fall mismatch is left in the differential output.

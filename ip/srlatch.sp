@@ -26,7 +26,7 @@ XMb2p vctrl q_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 XMb2n vctrl q_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 20 fF of switch gates
 
 * WIRE LOADS
-* Logic nodes carry 10 fF, a routed-wire estimate that also keeps their edges near 100 ps,
+* Logic nodes carry 10 fF, a routed-wire estimate that also slows their edges,
 * so the simulator's step control sees each flip coming instead of jumping across it.
 Ccw_set_n set_n vss 10f
 Ccw_q q vss 10f

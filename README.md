@@ -37,13 +37,35 @@ code pins and en as static levels through 1 kohm.
 This is the first cut, working at the typical corner. Every figure comes from schematics with
 estimated wire loads; nothing is drawn or extracted yet.
 
-RESULTS_TABLE
+| Figure | Value | Run |
+|---|---|---|
+| Duty-cycle slope, DC input | 0.927 /V at typical; 0.931 at slow_cold, 0.882 at fast_hot | transfer bench |
+| Carrier at code 16 | 209.4 kHz at typical; 186.5 and 233.4 kHz at slow_cold and fast_hot | transfer bench |
+| Quiescent power, 1.2 V | 94.1 uW | idle bench, typical |
+| Efficiency at 0.4 mW, 1.1 V | 75.4 % at typical (399.97 uW), 73.1 % at fast_hot (399.79 uW); slow_cold stops before the end | power bench |
+| Start-up, en to settled PWM | 12.2 us at typical, 8.5 us at slow_cold, 10.7 us at fast_hot | startup bench |
+| DC across the receiver while disabled | -0.40 to -0.21 mV; outputs at most 3.7 mV | startup bench, three corners |
+| Input loop phase margin | 67.2 to 76.3 deg (30 cases) | loop bench, three corners |
+| Offset before trim, 10 samples | -43.5 to +6.3 mV | trim bench, typical |
+| Offset after trim, 10 samples | -14.1 to +6.8 mV, three samples outside 4 mV | trim bench, typical |
+| Carrier after trim, 10 samples | 198.6 to 201.3 kHz | trim bench, typical |
+| Codes held at the corner, no mismatch | carrier 192.1 and 205.0 kHz, offset +1.51 and -5.38 mV at slow_cold and fast_hot | trim bench |
+| Comparator delay at 2, 6 and 10 uA | 11.1 to 56.2 ns at typical, 5.7 to 80.6 ns over corners | icomp bench |
+| Ramp slope ratio, end over start | 0.960 and 1.019 at typical, up to 1.102 at fast_hot | trigen bench |
+
+Each line comes from `signoff run signoff/tokdrive.toml`, which runs the named bench at typical,
+slow_cold and fast_hot (the trim at typical, with 10 mismatch samples), or from
+`signoff sim signoff/tokdrive.toml BENCH --corner CORNER` for one bench at one corner.
 
 The Python model (THD, model agreement), the trim register and its flow, the drawn and extracted
 generator and the planted faults are not built yet. Every open item stands in `signoff/pending`,
 which CI prints.
 
-SIMULATOR_RATE
+The whole driver (320 MOS) simulates at about 2,300 CPU seconds per simulated ms, with gear, a
+5 ns step limit and chgtol of 1e-17 (transfer deck at typical: 540 s for 234 us). Per run: transfer
+490 to 550 s, idle 370 s, startup 500 s, power 2,100 to 2,700 s (two tones), a trim sample 600 to
+670 s. A whole `signoff run signoff/tokdrive.toml` took 45 minutes of wall time (286 CPU minutes on
+8 cores) and ended SIGNOFF OPEN.
 
 ## Sign-off
 

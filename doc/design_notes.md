@@ -65,7 +65,7 @@ step limit carried no full deck through.
 The simulator options are set once in `signoff/tokdrive.toml`: gear integration and
 `chgtol=1e-17`, which lets the step control see femtofarad nodes whose whole charge was below the
 default 1e-14 C. The logic nodes of the comparator output stage, the SR latch and the dead-time logic
-carry 10 fF of estimated wire, up from 1 to 3 fF, which keeps their edges near 100 ps. Runs at
+carry 10 fF of estimated wire, up from 1 to 3 fF, which slows their edges. Runs at
 typical (`signoff sim signoff/tokdrive.toml BENCH --corner typical`, one thread each, side by side):
 
 | Settings | idle, 146 us | startup, 300 us | power, first tone at 1.1 V |
@@ -120,15 +120,35 @@ settled -5.8 mV from the third period on, and its average over 10 periods from 5
 - The first tone at typical landed at 410.6 uW, 2.6 % high, so the correction run is needed there.
   It runs only when the first tone misses 400 uW by more than 1 %.
 
+## Trim at typical with mismatch
+
+The first whole `signoff run` trimmed 10 mismatch samples at typical. The carrier trim held every
+sample within 198.6 to 201.3 kHz. The offset trim did not: raw offsets read -43.5 to +6.3 mV, eight
+of them beyond the 8 mV budget and all of those negative, while the part with no mismatch settles
+near -6 mV. The offset trim spans about 24 mV (31 codes of about 0.77 mV at the receiver). The two
+samples with raw offsets of -43.5 and -37.4 mV reach the end of that range and end at -14.1 and -6.2
+mV. A third, with -22.3 mV raw, ends at +6.8 mV after its solve, and why it overshot is not traced
+yet. The cause of the one-sided spread is not traced yet; it stands in signoff/pending as
+`raw_offset`.
+
+The first attempt at that run also stopped on a sample whose operating point needed source
+stepping. The session took ngspice's "gmin stepping failed" warnings for an error, although source
+stepping then finished the operating point. Those warnings are now passed over, and a failed source
+stepping still stops the session.
+
 ## Bench cost
 
-The measured rate is about 1000 CPU seconds per simulated ms for the whole driver (trapezoidal,
-10 ns step limit) and 1500 with gear and a 5 ns limit, against the 110 to 220 of the plan. The
-benches were cut to match:
+The rate with the kept settings is about 2,300 CPU seconds per simulated ms of the whole driver,
+about twenty times the plan's figure. What was done about it:
 
-- The power bench reads its DC slope from the bridge's own average over whole periods, through the
-  filter's resistive divider, and takes power over half a 1 kHz period after 150 us. It simulates
-  1.42 ms instead of 2.2 ms.
-- The trim session uses its default-code reading as the first of its two codes, and reads the held
-  DC at the receiver from the bridge's differential average through the same divider, so it needs
-  no filter settling. A sample simulates 233 us instead of 610 us.
+- The trim DACs' unit devices were merged: each reference and each binary leg is one device with
+  one finger per unit and the units' total width. The kit scales mismatch with the total area, so
+  the sum keeps its statistics. The driver went from 402 to 320 MOS.
+- The power bench takes its two-point DC slope in one run with a step from +0.1 to -0.1 V, and
+  reads power over half a 1 kHz period from the start of the tone, because the filter's start
+  transient moves that average by less than 0.1 % (a linear model of the filter alone). The
+  correction tone runs only when the first misses 400 uW by more than 1 %. It simulates 0.64 or
+  1.17 ms instead of 1.42 ms. At every corner so far the first tone missed (410.6, 422.6 and
+  409.2 uW), so the second tone ran.
+- Trim sessions size each run from the carrier that they expect, use the default codes as the
+  first of the two tester readings, and read the held run over 10 periods from 50 us.
