@@ -54,8 +54,9 @@ estimated wire loads; nothing is drawn or extracted yet.
 | Ramp slope ratio, end over start | 0.960 and 1.019 at typical, up to 1.102 at fast_hot | trigen bench |
 
 Each line comes from `signoff run signoff/tokdrive.toml`, which runs the named bench at typical,
-slow_cold and fast_hot (the trim at typical, with 10 mismatch samples), or from
-`signoff sim signoff/tokdrive.toml BENCH --corner CORNER` for one bench at one corner.
+slow_cold and fast_hot (the trim at typical with 10 mismatch samples, and at slow_cold and fast_hot
+without mismatch), or from `signoff sim signoff/tokdrive.toml BENCH --corner CORNER` for one bench
+at one corner.
 
 The Python model (THD, model agreement), the trim register and its flow, the drawn and extracted
 generator and the planted faults are not built yet. Every open item stands in `signoff/pending`,
@@ -64,8 +65,8 @@ which CI prints.
 The whole driver (320 MOS) simulates at about 2,300 CPU seconds per simulated ms, with gear, a
 5 ns step limit and chgtol of 1e-17 (transfer deck at typical: 540 s for 234 us). Per run: transfer
 490 to 550 s, idle 370 s, startup 500 s, power 2,100 to 2,700 s (two tones), a trim sample 600 to
-670 s. A whole `signoff run signoff/tokdrive.toml` took 45 minutes of wall time (286 CPU minutes on
-8 cores) and ended SIGNOFF OPEN.
+670 s. A whole `bash .ci/run` on a clean clone took 2,987 s of wall time (353 CPU minutes on 8 cores)
+and ended SIGNOFF OPEN. Its longest single runs are the power bench's, about 45 minutes each.
 
 ## Sign-off
 
