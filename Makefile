@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff pending clean
+.PHONY: sim test pytest signoff pending accuracy robustness clean
 
 # Main job: the whole driver at the typical corner. Simulated time and CPU at typical: transfer
 # 0.23 ms, 540 s; idle 0.17 ms, 370 s; power 0.64 or 1.17 ms, 2,500 s. The power bench takes its
@@ -26,6 +26,20 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Carrier and idle duty at the configuration's settings against reltol 1e-4 and a 0.5 ns step
+# (about 2 CPU hours, most of it the idle reference)
+accuracy:
+	$(SIGNOFF) sim signoff/tokdrive.toml trigen --corner typical
+	$(SIGNOFF) sim signoff/tokdrive.toml idle --corner typical
+	$(PYTHON) -m tokdrive.accuracy build/signoff typical
+
+# Transfer and startup at three corners, nominal and two samples, carrier codes 8 and 24:
+# 36 runs, about 5 CPU hours. The count of finished runs is the record.
+robustness:
+	-$(SIGNOFF) sim signoff/tokdrive.toml transfer startup --corner typical,slow_cold,fast_hot \
+		--samples 2 --at fcode=8,24 -j 8 --out build/robustness
+	$(PYTHON) -m tokdrive.robustness build/robustness
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,4 @@
-* idle: quiescent power into the vdd pin at zero input
+* idle: quiescent power into the vdd pin at zero input, and the supply current of each block
 .include ../ip/tokdrive.sp
 .include world.sp
 .lib cornerMOSlv.lib mos_tt
@@ -11,11 +11,24 @@ vinn sn 0 0.6
 rinp sp inp 1k
 rinn sn inn 1k
 
+* DUT WITH A SUPPLY PIN FOR EACH BLOCK
+vbias vdd vdd_bias 0
+vftrim vdd vdd_ftrim 0
+votrim vdd vdd_otrim 0
+vcarrier vdd vdd_carrier 0
+vschmitt vdd vdd_schmitt 0
+vinput vdd vdd_input 0
+vpwm vdd vdd_pwm 0
+vbridge vdd vdd_bridge 0
+xdut vdd_bias vdd_ftrim vdd_otrim vdd_carrier vdd_schmitt vdd_input vdd_pwm vdd_bridge 0
++ en ibias inp inn ftrim4 ftrim3 ftrim2 ftrim1 ftrim0
++ otrim5 otrim4 otrim3 otrim2 otrim1 otrim0 outp outn tokdrive_blocks
+
 .tran 20n 170u 0 5n
 
 .control
 set num_threads=1
-save v(outp) v(vdd) v(bat) i(vsup)
+save v(outp) v(vdd) v(bat) i(vsup) i(vbias) i(vftrim) i(votrim) i(vcarrier) i(vschmitt) i(vinput) i(vpwm) i(vbridge)
 run
 
 * POWER OVER 20 PERIODS AFTER START-UP
@@ -26,6 +39,20 @@ let power = v(vdd)*i(vsup)
 meas tran supply avg power from=$&start to=$&stop
 let supply_uw = supply*1e6
 echo "supply_uw = $&supply_uw"
+
+* IDLE DUTY
+* The high side swings rail to rail, so its average over the supply is the duty
+meas tran high avg v(outp) from=$&start to=$&stop
+meas tran rail avg v(vdd) from=$&start to=$&stop
+let idle_duty = high/rail
+echo "idle_duty = $&idle_duty"
+
+* CURRENT OF EACH BLOCK
+foreach block bias ftrim otrim carrier schmitt input pwm bridge
+  meas tran current avg i(v$block) from=$&start to=$&stop
+  let block_ua = current*1e6
+  echo "{$block}_ua = $&block_ua"
+end
 
 * batch mode would run the analysis again after this block
 quit

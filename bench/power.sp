@@ -1,6 +1,7 @@
 * power: receiver power and efficiency at 1 kHz, 0.4 mW
 .include ../ip/tokdrive.sp
 .include world.sp
+.include dut.sp
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -8,10 +9,11 @@
 .param tone=0 slope=1
 
 * INPUT
-* slope=1: +0.1 V differential, then -0.1 V from 70 us. slope=0: a 1 kHz tone of tone volts peak
-* from 25 us, once the PWM has settled.
-vinp sp tp pwl(0 {0.6+slope*0.05} 70u {0.6+slope*0.05} 71u {0.6-slope*0.05})
-vinn sn tn pwl(0 {0.6-slope*0.05} 70u {0.6-slope*0.05} 71u {0.6+slope*0.05})
+* slope=1: +0.35 V differential, then -0.35 V from 70 us. slope=0: a 1 kHz tone of tone volts peak
+* from 25 us, once the PWM has settled. The DC points sit at 0.87 of the tone's peak, where a
+* two-point slope equals the fundamental gain of a sine under a cubic bend, so the first tone lands.
+vinp sp tp pwl(0 {0.6+slope*0.175} 70u {0.6+slope*0.175} 71u {0.6-slope*0.175})
+vinn sn tn pwl(0 {0.6-slope*0.175} 70u {0.6-slope*0.175} 71u {0.6+slope*0.175})
 vtonep tp 0 sin(0 {tone/2} 1k 25u)
 vtonen tn 0 sin(0 {-tone/2} 1k 25u)
 rinp sp inp 1k
@@ -33,7 +35,7 @@ meas tran bridge_pos avg bridge from=$&pos_start to=$&pos_stop
 meas tran neg_start when v(outp)=$&half rise=1 td=78u
 meas tran neg_stop when v(outp)=$&half rise=6 td=78u
 meas tran bridge_neg avg bridge from=$&neg_start to=$&neg_stop
-let gain = (bridge_pos - bridge_neg)/0.2*700/762.8
+let gain = (bridge_pos - bridge_neg)/0.7*700/762.8
 set slope_gain = "$&gain"
 
 * FILTER GAIN AT 1 KHZ OVER DC

@@ -1,6 +1,7 @@
 * startup: enable to correct PWM, then en falling during a 0.4 mW tone
 .include ../ip/tokdrive.sp
 .include world.sp
+.include dut.sp
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

@@ -1,6 +1,7 @@
 * transfer: duty slope of the whole driver from DC inputs
 .include ../ip/tokdrive.sp
 .include world.sp
+.include dut.sp
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

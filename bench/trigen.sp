@@ -24,8 +24,8 @@ ven sen 0 pwl(0 0 2u 0 2.01u {vdd})
 ren sen en 1k
 
 * DUT AND ITS NEIGHBOURS
-xbias vdd 0 en ibias ib_tg ib_in itun imin imax irf iro bias
-xtrigen vdd 0 en ib_tg itun vctrl itri_a itri_b itri_c trigen
+xbias vdd 0 en ibias vbp vbpc ib_tg ib_in itun imin imax irf iro bias
+xtrigen vdd 0 en ib_tg vbp vbpc itun vctrl itri_a itri_b itri_c trigen
 xschmitt vdd 0 en itri_a itri_b imin imax vctrl schmitt
 vitri itri_c itri_pwm 0
 bimid bat imid i = 6u*(temper+273.15)/298.15

@@ -50,7 +50,3 @@ lfn outn fn 1m
 rfn fn rxn 31.4
 crx rxp rxn 100n
 rrx rxp rxn 700
-
-* DUT
-xdut vdd 0 en ibias inp inn ftrim4 ftrim3 ftrim2 ftrim1 ftrim0
-+ otrim5 otrim4 otrim3 otrim2 otrim1 otrim0 outp outn tokdrive

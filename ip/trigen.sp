@@ -1,4 +1,4 @@
-.subckt trigen vdd vss en ib itun vctrl itri_a itri_b itri_c
+.subckt trigen vdd vss en ib vbp vbpc itun vctrl itri_a itri_b itri_c
 
 * ENABLE AND STEERING INVERTERS
 XMpe enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum, static
@@ -7,21 +7,23 @@ XMpv vctrlb vctrl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 XMnv vctrlb vctrl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, drives two switch gates
 
 * LOCAL BIAS
-* ib lands on the diode that sets g1. Three copies of half of ib make a PMOS line for the loop (vbl),
-* a separate cascode line for the outputs (vco) and the NMOS cascode gates.
+* ib lands on the diode that sets g1. Iref and the feeds of the two NMOS cascode diodes are
+* cascoded copies on the bias block's PMOS rail. A local NMOS copy into a PMOS diode put the
+* supply across an uncascoded drain and moved Iref, and with it the carrier, by 5.5 % a 0.1 V.
 XM5 ib ib vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ moderate inversion, puts vs1 near 0.13 V
-XMx vbl ib vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ half of ib
-XMpb vbl vbl vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, so vbl sits low enough to serve as a cascode gate
-XMpr d1 vbl vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Iref of the loop, half of ib
-XMpn vbn vbl vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ feeds the NMOS cascode diode
+XMpr yr vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ Iref of the loop, 1 uA; its error moves only the carrier, which is trimmed
+XMprc d1 vbpc yr vdd sg13_lv_pmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ cascode, d1 sits near 0.36 V
+XMpn yn vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ feeds the NMOS cascode diode
+XMpnc vbn vbpc yn vdd sg13_lv_pmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ cascode
 XMbn vbn vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ vbn about 0.5 V, loop drains near 0.25 V
-XMpn2 vbn2 vbl vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ feeds the sink cascode diode
+XMpn2 yn2 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ feeds the sink cascode diode
+XMpn2c vbn2 vbpc yn2 vdd sg13_lv_pmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ cascode
 XMbn2 vbn2 vbn2 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ vbn2 about 0.27 V, sink drains near 0.1 V
 
-* The output cascodes get their own line with a bypass capacitor. Sharing vbl let the comparator nodes
-* kick the loop bias each time a node jumped, which bent the ramp by several percent.
+* The output cascodes get their own line with a bypass capacitor. Sharing the loop's line let the
+* comparator nodes kick the loop bias each time a node jumped, which bent the ramp by several percent.
 XMxo vco ib vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ half of ib
-XMpco vco vco vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as XMpb
+XMpco vco vco vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, so vco sits low enough for the output cascodes
 XCco vco vdd cap_cmim w=12u l=12u
 
 * TRANSLINEAR LOOP
@@ -57,31 +59,33 @@ XMsd vdd vctrlb w vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMpre vc enb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ preset, vc at vss gives Itri near zero
 
 * CAPACITOR
-* Eight equal units for a common-centroid array. Sized from the simulated period at typical and code 16
-* with the first comparator; the present comparator gives 210 kHz, which is not yet resized.
-XC1 vc vss cap_cmim w=33.5u l=33.5u
-XC2 vc vss cap_cmim w=33.5u l=33.5u
-XC3 vc vss cap_cmim w=33.5u l=33.5u
-XC4 vc vss cap_cmim w=33.5u l=33.5u
-XC5 vc vss cap_cmim w=33.5u l=33.5u
-XC6 vc vss cap_cmim w=33.5u l=33.5u
-XC7 vc vss cap_cmim w=33.5u l=33.5u
-XC8 vc vss cap_cmim w=33.5u l=33.5u
+* Eight equal units for a common-centroid array, sized from the simulated period at typical and code 16
+* (222 kHz with 33.5 um units) for about 200 kHz once the comparators meet their 20 ns delay.
+XC1 vc vss cap_cmim w=36u l=36u
+XC2 vc vss cap_cmim w=36u l=36u
+XC3 vc vss cap_cmim w=36u l=36u
+XC4 vc vss cap_cmim w=36u l=36u
+XC5 vc vss cap_cmim w=36u l=36u
+XC6 vc vss cap_cmim w=36u l=36u
+XC7 vc vss cap_cmim w=36u l=36u
+XC8 vc vss cap_cmim w=36u l=36u
 
 * OUTPUT MIRROR
 * One diode at full current and three 1:1 copies. A 1:10 copy-up was not used because the slow diode
-* node at 0.2 uA would bend the bottom of the ramp. Degeneration is 0.1 V at 10 uA.
-XRd vdd sd vss rppd w=0.5u l=19.2u $ 10 kohm
-XMpd yd x sd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 20 um2, kept small for the speed of x
+* node at 0.2 uA would bend the bottom of the ramp. Degeneration is 0.1 V at 10 uA. The Imax copy's
+* error reaches the idle DC at about 13 mV a percent, so the devices are 80 um2 and the resistors 2 um
+* wide (0.12 % against 0.57 % at 0.5 um).
+XRd vdd sd vss rppd w=2u l=76.8u $ 10 kohm
+XMpd yd x sd vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ 80 um2, pole at x near 1 MHz at 2 uA
 XMpdc x vco yd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ matches the output cascodes
-XRoa vdd soa vss rppd w=0.5u l=19.2u $ 10 kohm
-XMpoa yoa x soa vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 0.4 % at 6 uA with the degeneration
+XRoa vdd soa vss rppd w=2u l=76.8u $ 10 kohm
+XMpoa yoa x soa vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ about 0.2 % at 6 uA with the degeneration
 XMpoca itri_a vco yoa vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ cascode
-XRob vdd sob vss rppd w=0.5u l=19.2u $ 10 kohm
-XMpob yob x sob vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ as XMpoa
+XRob vdd sob vss rppd w=2u l=76.8u $ 10 kohm
+XMpob yob x sob vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ as XMpoa
 XMpocb itri_b vco yob vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ cascode
-XRoc vdd soc vss rppd w=0.5u l=19.2u $ 10 kohm
-XMpoc yoc x soc vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ as XMpoa
+XRoc vdd soc vss rppd w=2u l=76.8u $ 10 kohm
+XMpoc yoc x soc vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ as XMpoa
 XMpocc itri_c vco yoc vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ cascode
 
 * WIRE LOADS
@@ -95,7 +99,7 @@ Ccw_icd icd vss 3f
 Ccw_dn dn vss 2f
 Ccw_u u vss 2f
 Ccw_w w vss 2f
-Ccw_vbl vbl vss 3f
+Ccw_yr yr vss 2f
 Ccw_vbn vbn vss 3f
 Ccw_vbn2 vbn2 vss 2f
 Ccw_vco vco vss 3f

@@ -77,6 +77,7 @@ def deck(root, header, netlist):
         f'.include "{netlist}"',
         composed(root),
         f'.include "{root}/bench/world.sp"',
+        f'.include "{root}/bench/dut.sp"',
         ".param fcode=16 ocode=0 ton=2u toff=1",
         ".save v(outp) v(outn) v(vdd)",
         "vinp sp 0 0.6",
