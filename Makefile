@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff pending accuracy robustness clean
+.PHONY: sim test pytest signoff pending accuracy robustness crossings mismatch100 clean
 
 # Main job: the whole driver at the typical corner. Simulated time and CPU at typical: transfer
 # 0.23 ms, 540 s; idle 0.17 ms, 370 s; power 0.64 or 1.17 ms, 2,500 s. The power bench takes its
@@ -40,6 +40,19 @@ robustness:
 	-$(SIGNOFF) sim signoff/tokdrive.toml transfer startup --corner typical,slow_cold,fast_hot \
 		--samples 2 --at fcode=8,24 -j 8 --out build/robustness
 	$(PYTHON) -m tokdrive.robustness build/robustness
+
+# Every block bench at the twelve crossings: about 2.5 CPU hours, most of it the transfer deck.
+# Its log is the record; a missed row is printed, not a failure of the target.
+CROSSINGS := sf_low_cold,sf_low_hot,sf_high_cold,sf_high_hot,fs_low_cold,fs_low_hot,fs_high_cold,fs_high_hot,ff_wcs_cold,ff_wcs_hot,ss_bcs_cold,ss_bcs_hot
+crossings:
+	$(SIGNOFF) sim crossings/crossings.toml transfer loop icomp trigen -j 8 \
+		--corner $(CROSSINGS) | tee build/crossings.log
+
+# The trim on 100 mismatch samples at fast_hot: about 20 CPU hours. The row lines of the log give
+# the worst offset and carrier and how many samples fall outside.
+mismatch100:
+	$(SIGNOFF) sim signoff/tokdrive.toml trim --corner fast_hot --samples 100 -j 8 \
+		--out build/mismatch100 | tee build/mismatch100.log
 
 clean:
 	rm -rf build spec

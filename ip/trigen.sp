@@ -8,15 +8,15 @@ XMnv vctrlb vctrl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 
 * LOCAL BIAS
 * ib lands on the diode that sets g1. Iref and the feeds of the two NMOS cascode diodes are
-* cascoded copies on the bias block's PMOS rail. A local NMOS copy into a PMOS diode put the
+* cascoded copies of the bias unit on the bias block's PMOS rail. A local NMOS copy into a PMOS diode put the
 * supply across an uncascoded drain and moved Iref, and with it the carrier, by 5.5 % a 0.1 V.
 XM5 ib ib vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ moderate inversion, puts vs1 near 0.13 V
-XMpr yr vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ Iref of the loop, 1 uA; its error moves only the carrier, which is trimmed
+XMpr yr vbp vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ Iref of the loop, one bias unit, 1 uA; a shorter copy drifted 20 % in carrier to fast_hot
 XMprc d1 vbpc yr vdd sg13_lv_pmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ cascode, d1 sits near 0.36 V
-XMpn yn vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ feeds the NMOS cascode diode
+XMpn yn vbp vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ feeds the NMOS cascode diode
 XMpnc vbn vbpc yn vdd sg13_lv_pmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ cascode
 XMbn vbn vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ vbn about 0.5 V, loop drains near 0.25 V
-XMpn2 yn2 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ feeds the sink cascode diode
+XMpn2 yn2 vbp vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ feeds the sink cascode diode
 XMpn2c vbn2 vbpc yn2 vdd sg13_lv_pmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ cascode
 XMbn2 vbn2 vbn2 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ vbn2 about 0.27 V, sink drains near 0.1 V
 
