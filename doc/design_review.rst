@@ -98,16 +98,60 @@ a test or run in this repository.
      - Blocked every whole-driver row
      - Gear, chgtol of 1e-17 and a 5 ns step limit in every whole-driver deck, and 10 fF of wire on
        the logic nodes of the comparator, latch and dead-time logic. No simulator patch and no ideal
-       element. The count of finished runs over corners, samples and codes is not recorded yet.
-     - Runs of the idle, startup and power decks at typical under five settings
-       (design notes, transient convergence); ``signoff run`` at three corners
+       element. With the present cut three runs of the whole ``signoff run`` still stop or fail
+       (a trim sample, the trim held at 1.1 V, start-up at fast_hot not settled), so the repair is
+       not complete.
+     - ``make robustness`` (transfer and startup at three corners, nominal and two samples, carrier
+       codes 8 and 24, count of finished runs); written, not run yet
+   * - R11
+     - Trap with a 0 V ammeter in the triangle path read the carrier 10 % high.
+     - Wrong carrier and trim figures
+     - Gear in every deck. ``make accuracy`` reran the generator and idle decks at reltol 1e-4 and a
+       0.5 ns step: carrier +0.058 % (195.70 against 195.58 kHz) and idle duty -0.046 % (0.49754
+       against 0.49776), both within 0.5 %. The run was made on the netlist before the bias and
+       output-mirror resizing of the same work.
+     - ``make accuracy`` (tokdrive/accuracy.py, with tests)
    * - R12
-     - 142 of the driver's 402 MOS were unit devices of the two trim DACs.
+     - 142 of the driver's 402 MOS were unit devices of the two trim DACs, and the power bench
+       simulated 1.42 ms in one run.
      - CI time
-     - Each DAC reference and leg is one multi-finger device with the units' total width, which
-       keeps the mismatch of their sum. The driver now has 320 MOS. The long benches were
-       restructured (power bench 0.64 or 1.17 ms, trim sample about 0.3 ms).
-     - Per-bench CPU time in the README
+     - DAC units merged (402 to 320 MOS). Power bench split
+       into a DC run and one or two tones. The whole ``signoff run`` took 2,509 s of check time
+       (302 CPU minutes). Its longest runs are the power bench's two tones at each corner, because
+       the first tone still lands 6 to 7 % high.
+     - Per-bench CPU time in the README; CI wall time of the clean-clone run
+   * - R13
+     - The comparator's local loop peaked with Q of 5.5 to 7.6, and its delays of 10 to 81 ns and
+       level match off by 21 and 12 ns put a level-dependent error into the duty.
+     - Duty error and drift after trim
+     - A comparator whose reference loop holds the iref pin at the comparison node's voltage, with a
+       damped transimpedance stage, reads 11.1 to 19.6 ns and a match within 1.6 ns at the three
+       corners, pole Q below 1.4, at block level. Its delays still move 4 ns between 1.1 and 1.3 V.
+       It is not yet run in the driver, so the rows stay open.
+     - ``icomp`` bench (rows comparator_delay and comparator_match)
+   * - R14
+     - README figures came from block decks run by hand.
+     - A figure nobody can repeat
+     - Every figure in the README names the bench and run that made it.
+     - README results table
+   * - R15
+     - With no mismatch the idle DC and the carrier followed the supply (-5.7 mV and +5.6 % a
+       0.1 V).
+     - Trim would not hold over the supply range
+     - The carrier's cause was the loop's Iref, a local NMOS copy into a PMOS diode whose drain
+       followed vdd (Iref moved 11 % from 1.1 to 1.3 V). Iref and the cascode-diode feeds are now
+       cascoded copies of the bias unit, and the generator bench moves 1.3 % a 0.1 V. The idle
+       offset still follows the supply: the trim held at 1.3 V reads -5.26 mV.
+     - Rows offset_supply and carrier_supply (trim held at 1.1 and 1.3 V, typical)
+   * - R16
+     - The idle driver took 94.7 uW against the plan's 76 uW.
+     - Thin efficiency margin
+     - The idle bench now prints each block's supply current. At typical: bias 17.2 uA (10 of it
+       the Imax reference), generator 29.5 uA, Schmitt trigger 11.2, input block 13.0, PWM
+       comparator 4.8, bridge 3.8, trim DACs 0.95. The generator's four output branches carry the
+       triangle's 6 uA average each, which the plan's 12 uA did not count. The core is not yet back
+       to its budget; efficiency reads 73.8 to 76.0 % at 1.1 V.
+     - ``idle`` bench (per-block figures); ``power`` bench at three corners
    * - C1
      - The tester's verify step reads the carrier at 25 C and 1.2 V, where it is within 0.75 % of
        200 kHz on any silicon. A bench that printed that reading as carrier_khz would pass a part

@@ -34,39 +34,39 @@ code pins and en as static levels through 1 kohm.
 
 ## Results
 
-This is the first cut, working at the typical corner. Every figure comes from schematics with
-estimated wire loads; nothing is drawn or extracted yet.
+Every figure comes from schematics with estimated wire loads; nothing is drawn or extracted yet.
+Unless another run is named, a line comes from one `signoff run signoff/tokdrive.toml` of the
+present netlists, which runs each bench at typical, slow_cold and fast_hot (the trim at typical with
+10 mismatch samples, and at slow_cold and fast_hot without mismatch).
 
-| Figure | Value | Run |
+| Figure | Value | Bench |
 |---|---|---|
-| Duty-cycle slope, DC input | 0.927 /V at typical; 0.931 at slow_cold, 0.882 at fast_hot | transfer bench |
-| Carrier at code 16 | 209.4 kHz at typical; 186.5 and 233.4 kHz at slow_cold and fast_hot | transfer bench |
-| Quiescent power, 1.2 V | 94.1 uW | idle bench, typical |
-| Efficiency at 0.4 mW, 1.1 V | 75.4 % at typical (399.97 uW), 73.1 % at fast_hot (399.79 uW); slow_cold stops before the end | power bench |
-| Start-up, en to settled PWM | 12.2 us at typical, 8.5 us at slow_cold, 10.7 us at fast_hot | startup bench |
-| DC across the receiver while disabled | -0.40 to -0.21 mV; outputs at most 3.7 mV | startup bench, three corners |
-| Input loop phase margin | 67.2 to 76.3 deg (30 cases) | loop bench, three corners |
-| Offset before trim, 10 samples | -43.5 to +6.3 mV | trim bench, typical |
-| Offset after trim, 10 samples | -14.1 to +6.8 mV, three samples outside 4 mV | trim bench, typical |
-| Carrier after trim, 10 samples | 198.6 to 201.3 kHz | trim bench, typical |
-| Codes held at the corner, no mismatch | carrier 192.1 and 205.0 kHz, offset +1.51 and -5.38 mV at slow_cold and fast_hot | trim bench |
-| Comparator delay at 2, 6 and 10 uA | 11.1 to 56.2 ns at typical, 5.7 to 80.6 ns over corners | icomp bench |
-| Ramp slope ratio, end over start | 0.960 and 1.019 at typical, up to 1.102 at fast_hot | trigen bench |
-
-Each line comes from `signoff run signoff/tokdrive.toml`, which runs the named bench at typical,
-slow_cold and fast_hot (the trim at typical with 10 mismatch samples, and at slow_cold and fast_hot
-without mismatch), or from `signoff sim signoff/tokdrive.toml BENCH --corner CORNER` for one bench
-at one corner.
+| Duty-cycle slope, DC input | 0.914 /V at typical; 0.920 at slow_cold, 0.867 at fast_hot | transfer |
+| Carrier at code 16 | 191.3 kHz at typical; 168.7 and 221.0 kHz at slow_cold and fast_hot | transfer |
+| Quiescent power, 1.2 V | 96.4 uW (per-block currents in doc/design_notes.md) | idle |
+| Efficiency at 0.4 mW, 1.1 V | 75.3 %, 76.0 % and 73.8 % at typical, slow_cold and fast_hot (399.85 to 399.99 uW) | power |
+| Start-up, en to settled PWM | 16.4 us at typical, 12.8 us at slow_cold; fast_hot does not settle before the tone | startup |
+| DC across the receiver while disabled | -0.45 to -0.18 mV; outputs at most 3.7 mV | startup |
+| Input loop phase margin | 67.2 to 76.3 deg (30 cases) | loop |
+| Offset before trim, 9 of 10 samples | -14.0 to +15.4 mV; the tenth sample stops | trim, typical |
+| Offset after trim, 9 of 10 samples | -6.7 to +7.2 mV, four samples outside 4 mV | trim, typical |
+| Carrier after trim, 9 of 10 samples | 199.2 to 201.1 kHz | trim, typical |
+| Codes held at the corner, no mismatch | carrier 193.4 and 209.3 kHz, offset +2.54 and +2.45 mV at slow_cold and fast_hot | trim |
+| Codes held at 1.3 V, 25 C, no mismatch | carrier 202.1 kHz, offset -5.26 mV; the run at 1.1 V stops | trim |
+| Comparator delay at 2, 6 and 10 uA | 5.7 to 80.6 ns over corners | icomp |
+| Ramp slope ratio, end over start | 0.949 to 1.092 | trigen |
+| Carrier and idle duty against reltol 1e-4 and a 0.5 ns step | +0.058 % and -0.046 % (netlist before the bias resizing) | `make accuracy` |
 
 The Python model (THD, model agreement), the trim register and its flow, the drawn and extracted
 generator and the planted faults are not built yet. Every open item stands in `signoff/pending`,
-which CI prints.
+which CI prints. Longer records are make targets: `make accuracy`, `make robustness` (finished-run
+count of the transfer and startup decks over corners, samples and codes), `make crossings` and
+`make mismatch100`. Only `make accuracy` has been run.
 
-The whole driver (320 MOS) simulates at about 2,300 CPU seconds per simulated ms, with gear, a
-5 ns step limit and chgtol of 1e-17 (transfer deck at typical: 540 s for 234 us). Per run: transfer
-490 to 550 s, idle 370 s, startup 500 s, power 2,100 to 2,700 s (two tones), a trim sample 600 to
-670 s. A whole `bash .ci/run` on a clean clone took 2,987 s of wall time (353 CPU minutes on 8 cores)
-and ended SIGNOFF OPEN. Its longest single runs are the power bench's, about 45 minutes each.
+The whole driver (about 320 MOS) simulates at about 2,300 CPU seconds per simulated ms, with gear, a
+5 ns step limit and chgtol of 1e-17. Per run: transfer about 540 s, idle about 370 s, startup about
+500 s, power about 2,400 s (DC run and two tones), a trim sample 600 to 700 s. The whole
+`signoff run` took 2,510 s of wall time and 303 CPU minutes on 8 cores.
 
 ## Sign-off
 

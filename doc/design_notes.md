@@ -152,3 +152,88 @@ about twenty times the plan's figure. What was done about it:
   409.2 uW), so the second tone ran.
 - Trim sessions size each run from the carrier that they expect, use the default codes as the
   first of the two tester readings, and read the held run over 10 periods from 50 us.
+
+## Power bench DC points
+
+The DC slope points moved from +-0.1 V to +-0.35 V, 0.87 of the tone's peak, where a two-point slope
+equals a sine's fundamental gain under a cubic bend. The first tone still read 424.7 and 427.4 uW at
+typical and slow_cold in the whole run, so the bend is not cubic and the correction tone runs at
+every corner. The bench now finishes at slow_cold (76.0 %).
+
+## Carrier against the supply
+
+The generator bench at tt and 25 C read 198.4, 210.1 and 221.7 kHz at 1.1, 1.2 and 1.3 V. Feeding
+only the generator from a separate supply gave the same spread, and feeding only the bias block
+moved the carrier by 0.15 %. Inside the generator the loop's Iref read 0.897 uA at 1.1 V and
+0.997 uA at 1.3 V. It was a local NMOS copy of ib into a PMOS diode, whose drain sat at vdd less a
+VSG, and the PMOS copy's drain also followed vdd. The ramp rate goes as Iref x itun / (n UT Ctri), so
+the carrier followed.
+
+- Fix: Iref and the two feeds of the NMOS cascode diodes are cascoded copies of the bias unit on the
+  bias block's rail (new ports vbp and vbpc). The generator bench then read 218.7, 221.7 and
+  224.3 kHz (1.3 % a 0.1 V). What is left comes from the turning points, which move with the
+  comparators' supply.
+- A first version used a copy at L = 2 um off the L = 8 um bias unit. The transfer bench then read
+  274.6 kHz at fast_hot against 203.5 kHz at typical. Copies of the unit's own geometry read 192.0,
+  169.6 and 221.4 kHz at typical, slow_cold and fast_hot (generator bench, code 16, Ctri units of
+  36 um).
+
+## Raw offset and mismatch
+
+The idle duty goes as (Imax + Imin - 2 imid) / span, so at the receiver 1 % of imid moves the DC by
+about 16 mV and 1 % of the Imax copy by about 13 mV. The first cut held neither well:
+
+- ib_in, which sets imid, was a bias copy of 8 um2 (about 1.3 % sigma at IC 2.5).
+- The generator's output copies were 20 um2 PMOS over 0.5 um wide rppd. A run of the kit's
+  mismatch models on single resistors (30 seeds, by hand in a scratch folder) gave 0.57 % sigma at
+  w = 0.5 um, l = 19.2 um and 0.12 % at w = 2 um, l = 76.8 um. In the kit's mismatch library the
+  rppd also reads about 4 % lower on average than in the nominal one, because its number of
+  standard deviations is drawn around 1 rather than 0.
+- The generator bench cannot show the driver's offset, because its imid is an ideal source and a
+  common error of the bias reference moves Imin, Imax and imid together in the driver.
+
+Attempt 1: the bias PMOS unit became four 4 um fingers at L = 8 um (128 um2, same W/L), and the
+output mirror 80 um2 devices over 2 um wide resistors. The whole `signoff run` then read raw offsets
+of -14.0 to +15.4 mV over nine typical samples (the tenth stopped), against -43.5 to +6.3 mV
+before. The one-sided spread is gone, but four samples remain beyond the 8 mV budget. The next
+contributors are the comparator reference pairs and the ib_in copy at 128 um2 (about 5 mV sigma).
+
+## Trim overshoot
+
+In the same run four of nine trimmed samples ended outside 4 mV although every raw offset lay
+inside the trim's range. Sample 6 read +15.4 mV raw and -6.2 mV after a code of -19. The tester's
+two readings start 25 us after en while the filter rings, and the idle offset still follows the
+supply that the ringing moves, so the solved slope is off. Not fixed yet.
+
+## Supply current of each block
+
+The top level now has a `tokdrive_blocks` subcircuit with a supply pin for each block, and the idle
+bench reads each through its own 0 V source. At typical (whole `signoff run`, idle bench):
+
+| Block | uA |
+|---|---|
+| bias (with the 2 uA Imin and 10 uA Imax references) | 17.2 |
+| triangle generator | 29.5 |
+| Schmitt trigger | 11.2 |
+| input block | 13.0 |
+| PWM comparator | 4.8 |
+| bridge and dead time | 3.8 |
+| trim DACs | 0.95 |
+
+The plan's 12 uA for the generator left out its four output branches, which carry the triangle's
+6 uA average each. Bringing the core to its budget needs a change of architecture (for example one
+Schmitt comparator with a switched reference, or a triangle at half the current), which is not made.
+
+## Convergence of this cut
+
+The whole `signoff run` of this cut stopped in three places that had finished before the bias and
+mirror resizing: trim sample 7 at 52 us and the trim at 1.1 V at 9 us, both 'timestep too small'
+at vddp, and the startup bench at fast_hot, whose post script found the last period before the tone
+not settled. The power bench now finishes at slow_cold. The count over corners, samples and codes
+(`make robustness`) is not run yet.
+
+## Accuracy of the settings
+
+`make accuracy` reran the generator and idle decks of one `signoff sim` at typical with reltol
+1e-4 and a 0.5 ns step. The carrier read +0.058 % and the idle duty -0.046 % against that
+reference, within the 0.5 % that was asked. The run was made before the bias and mirror resizing.
