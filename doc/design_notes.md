@@ -237,3 +237,23 @@ not settled. The power bench now finishes at slow_cold. The count over corners, 
 `make accuracy` reran the generator and idle decks of one `signoff sim` at typical with reltol
 1e-4 and a 0.5 ns step. The carrier read +0.058 % and the idle duty -0.046 % against that
 reference, within the 0.5 % that was asked. The run was made before the bias and mirror resizing.
+
+## Comparator with a reference loop (block level, branch wip/icomp-reference-loop)
+
+A redesign of icomp was run at block level only (icomp bench and an .ac deck of its local loop,
+schematic). It is kept on its own branch until it runs in the driver.
+
+- Static copy error: the long reference devices shift about 1.2 % a 0.1 V of drain voltage, and a
+  cascode on the copy had no room. A slow loop now drives the pair's gate so that the iref pin sits
+  at the trip voltage of an inverter equal to the one on itri, so both drains match at every level
+  and supply.
+- Level dependence: the detector compares the gain node with the reference side's own output, so
+  what the reference loop leaves (finite gain, pair offset, gate leakage of about 5 nA a device at
+  fast_hot) cancels. Static thresholds stay flat within 0.4 nA over 2 to 10 uA.
+- Slow crossing: a feedback device of about 400 kohm from the gain node to itri makes the node a
+  transimpedance stage near the crossing. 4 fF across it, mirrored on the reference side, takes the
+  loop's phase margin from 36 to at least 47 deg (pole Q below 1.4).
+- Results: delays 11.1 to 19.6 ns and matches within +1.6 and -0.4 ns at typical, slow_cold and
+  fast_hot, supply current 7.7 uA at typical. Still missed: the delays move about 4 ns between 1.1
+  and 1.3 V at tt, because the self-biased stage's bandwidth follows vdd, and the current is over
+  its 7 uA.
