@@ -66,7 +66,8 @@ count of the transfer and startup decks over corners, samples and codes), `make 
 The whole driver (about 320 MOS) simulates at about 2,300 CPU seconds per simulated ms, with gear, a
 5 ns step limit and chgtol of 1e-17. Per run: transfer about 540 s, idle about 370 s, startup about
 500 s, power about 2,400 s (DC run and two tones), a trim sample 600 to 700 s. The whole
-`signoff run` took 2,510 s of wall time and 303 CPU minutes on 8 cores.
+`signoff run` took 2,510 s of wall time and 303 CPU minutes on 8 cores, and `bash .ci/run` on a
+clean clone with an empty HOME took 2,571 s and ended SIGNOFF OPEN.
 
 ## Sign-off
 
