@@ -61,14 +61,14 @@ XMpre vc enb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 * CAPACITOR
 * Eight equal units for a common-centroid array, sized from the simulated period at typical and code 16
 * (222 kHz with 33.5 um units) for about 200 kHz once the comparators meet their 20 ns delay.
-XC1 vc vss cap_cmim w=36u l=36u
-XC2 vc vss cap_cmim w=36u l=36u
-XC3 vc vss cap_cmim w=36u l=36u
-XC4 vc vss cap_cmim w=36u l=36u
-XC5 vc vss cap_cmim w=36u l=36u
-XC6 vc vss cap_cmim w=36u l=36u
-XC7 vc vss cap_cmim w=36u l=36u
-XC8 vc vss cap_cmim w=36u l=36u
+XC1 vc vss cap_cmim w=35u l=35u
+XC2 vc vss cap_cmim w=35u l=35u
+XC3 vc vss cap_cmim w=35u l=35u
+XC4 vc vss cap_cmim w=35u l=35u
+XC5 vc vss cap_cmim w=35u l=35u
+XC6 vc vss cap_cmim w=35u l=35u
+XC7 vc vss cap_cmim w=35u l=35u
+XC8 vc vss cap_cmim w=35u l=35u
 
 * OUTPUT MIRROR
 * One diode at full current and three 1:1 copies. A 1:10 copy-up was not used because the slow diode
@@ -88,21 +88,4 @@ XRoc vdd soc vss rppd w=2u l=76.8u $ 10 kohm
 XMpoc yoc x soc vdd sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ as XMpoa
 XMpocc itri_c vco yoc vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ cascode
 
-* WIRE LOADS
-Ccw_vc vc vss 10f
-Ccw_x x vss 5f
-Ccw_vs1 vs1 vss 5f
-Ccw_vs2 vs2 vss 3f
-Ccw_d1 d1 vss 2f
-Ccw_itun itun vss 2f
-Ccw_icd icd vss 3f
-Ccw_dn dn vss 2f
-Ccw_u u vss 2f
-Ccw_w w vss 2f
-Ccw_yr yr vss 2f
-Ccw_vbn vbn vss 3f
-Ccw_vbn2 vbn2 vss 2f
-Ccw_vco vco vss 3f
-Ccw_vctrlb vctrlb vss 2f
-Ccw_enb enb vss 1f
 .ends trigen

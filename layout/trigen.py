@@ -7,7 +7,7 @@ PYCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.
 sys.path[:0] = [PYCELLS, os.path.join(PYCELLS, "pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-CAP_UNIT = 36.0  # side of one Ctri unit (um), as in the schematic
+CAP_UNIT = 35.0  # side of one Ctri unit (um), as in the schematic
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -324,6 +324,7 @@ def capacitors(x0, y0, reach):
     """Ctri array with its dummy ring, and the cascode line's bypass capacitor below it."""
     unit = pcell("cmim", w=f"{CAP_UNIT:.2f}u", l=f"{CAP_UNIT:.2f}u")
     side = CAP_UNIT
+    inset = boxes(unit, "tm1")[0][0]  # the PCell's top plate inset follows its Vmim grid
     pitch = side + 1.2 + 2.0
     spine_gap = 2.1  # the vc spine runs up the middle column gap
     columns, rows = 6, 4
@@ -357,14 +358,14 @@ def capacitors(x0, y0, reach):
             middle_x, middle_y = ux(c) + side / 2, uy(r) + side / 2
             right = (r, c + 1)
             if c + 1 < columns and dummy(r, c) and dummy(*right) and not (r == 0 and c + 1 == columns // 2):
-                left_edge, right_edge = ux(c) + side - 0.36, ux(c + 1) + 0.36
+                left_edge, right_edge = ux(c) + side - inset, ux(c + 1) + inset
                 rect("tm1", left_edge, middle_y - 5, right_edge, middle_y + 5)
                 gap_x = (ux(c) + side + ux(c + 1)) / 2
                 for k in range(-3, 4, 2):
                     square("topvia1", gap_x, middle_y + k, 0.42)
             above = (r + 1, c)
             if r + 1 < rows and dummy(r, c) and dummy(*above):
-                rect("tm1", middle_x - 5, uy(r) + side - 0.36, middle_x + 5, uy(r + 1) + 0.36)
+                rect("tm1", middle_x - 5, uy(r) + side - inset, middle_x + 5, uy(r + 1) + inset)
                 gap_y = (uy(r) + side + uy(r + 1)) / 2
                 for k in range(-3, 4, 2):
                     square("topvia1", middle_x + k, gap_y, 0.42)
@@ -373,7 +374,7 @@ def capacitors(x0, y0, reach):
     for r in (1, 2):
         middle_y = uy(r) + side / 2
         for c in (1, 2, 3):
-            rect("tm1", ux(c) + side - 0.36, middle_y - 5, ux(c + 1) + 0.36, middle_y + 5)
+            rect("tm1", ux(c) + side - inset, middle_y - 5, ux(c + 1) + inset, middle_y + 5)
     spine_x = (ux(columns // 2 - 1) + side + ux(columns // 2)) / 2
     land_vc = y0 - 6.1
     rect("tm1", spine_x - 1.0, land_vc - 1.0, spine_x + 1.0, uy(2) + side / 2 + 5)
