@@ -29,8 +29,10 @@ cgen6 tri6 0 20f
 cgen10 tri10 0 20f
 
 * COMPARATORS
+* The 6 uA cell takes its supply through vsup6, which reads its current
+vsup6 vdd vdd6 0
 xcomp2 vdd 0 tri2 ref2 out2 icomp
-xcomp6 vdd 0 tri6 ref6 out6 icomp
+xcomp6 vdd6 0 tri6 ref6 out6 icomp
 xcomp10 vdd 0 tri10 ref10 out10 icomp
 
 * LOADS
@@ -46,7 +48,7 @@ xload10 vdd 0 out10 load
 
 .control
 set num_threads=1
-save v(vdd) v(out2) v(out6) v(out10)
+save v(vdd) v(out2) v(out6) v(out10) i(vsup6)
 tran 0.2n 7.5u
 
 * CROSSING TIMES
@@ -82,6 +84,12 @@ echo "d_dn_6_ns = $&d_dn_6_ns"
 echo "d_dn_10_ns = $&d_dn_10_ns"
 echo "up_match_ns = $&up_match_ns"
 echo "dn_match_ns = $&dn_match_ns"
+
+* SUPPLY CURRENT
+* Average over one whole ramp period at the 6 uA reference
+meas tran isup6 avg i(vsup6) from=1u to=7.25u
+let supply_ua = isup6*1e6
+echo "supply_ua = $&supply_ua"
 
 * JUDGED FIGURES
 * Every delay under one name, and both level matches under another
