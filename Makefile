@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff pending accuracy robustness crossings mismatch100 clean
+.PHONY: sim test pytest layout layout-plot signoff pending accuracy robustness crossings mismatch100 clean
 
 # Main job: the whole driver at the typical corner. Simulated time and CPU at typical: transfer
 # 0.23 ms, 540 s; idle 0.17 ms, 370 s; power 0.64 or 1.17 ms, 2,500 s. The power bench takes its
@@ -18,8 +18,18 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The triangle generator's layout, written by its klayout.db script through KLayout's own Python
+KLAYOUT ?= klayout
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT) -b -rd out=build/gds/trigen.gds -r layout/trigen.py
+
+# The layout's picture in doc/ (needs a KLayout Python module with klayout.lay)
+layout-plot: layout
+	$(KLAYOUT) -b -rd gds=build/gds/trigen.gds -rd png=doc/trigen_layout.png -r layout/render.py
+
 # Every configuration, whole; the last line of each run is its verdict
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 

@@ -18,5 +18,6 @@ def render(gds, png, width=1000):
 
 
 if __name__ == "__main__":
-    render(sys.argv[1] if len(sys.argv) > 1 else "build/gds/trigen.gds",
-           sys.argv[2] if len(sys.argv) > 2 else "build/trigen.png")
+    # `klayout -b -rd gds=FILE -rd png=FILE -r layout/render.py`, or python3 with two arguments
+    render(globals().get("gds") or (sys.argv[1] if len(sys.argv) > 1 else "build/gds/trigen.gds"),
+           globals().get("png") or (sys.argv[2] if len(sys.argv) > 2 else "build/trigen.png"))

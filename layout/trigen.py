@@ -577,4 +577,5 @@ def build(path):
 
 
 if __name__ == "__main__":
-    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/trigen.gds")
+    # `klayout -b -rd out=FILE -r layout/trigen.py` sets out; under python3, the first argument
+    build(globals().get("out") or (sys.argv[1] if len(sys.argv) > 1 else "build/gds/trigen.gds"))
