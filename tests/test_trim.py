@@ -61,6 +61,47 @@ def test_sequence_reads_the_carrier_in_the_held_run():
     assert figures["offset_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
+class BentTester(FakeTester):
+    """A part whose offset DAC steps 0.7 mV near zero and 1.3 mV beyond eight codes, so a line
+    through codes 0 and 8 overshoots a raw offset of -15 mV."""
+
+    def __init__(self, raw_mv):
+        super().__init__()
+        self.raw = raw_mv * 1e-3
+        self.readings = 0
+
+    def dac(self, code):
+        near = max(-8, min(8, code))
+        return 0.0007 * near + 0.0013 * (code - near)
+
+    def offset_and_carrier(self, khz=trim.SLOWEST_KHZ):
+        self.readings += 1
+        return self.raw + self.dac(self.code[1]), 176.0 + 1.5 * self.code[0]
+
+    def held(self, khz):
+        return self.raw + self.dac(self.code[1]), 176.0 + 1.5 * self.code[0]
+
+
+def test_second_solve_mends_an_overshoot_in_either_direction():
+    for raw_mv in (-15.0, 15.0):
+        tester = BentTester(raw_mv)
+        figures = trim.sequence(tester, 1.2, 25.0)
+        first = round(-raw_mv / 0.7)
+        assert abs(raw_mv * 1e-3 + tester.dac(first)) > 0.004
+        assert abs(figures["offset_mv"]) < 2.0  # 7.5 mV after the first solve
+        assert figures["otrim_code"] * raw_mv < 0
+        assert tester.readings == 4
+
+
+def test_no_second_solve_when_the_first_verify_holds():
+    tester = FakeTester()
+    calls = []
+    read = tester.offset_and_carrier
+    tester.offset_and_carrier = lambda khz=trim.SLOWEST_KHZ: calls.append(khz) or read(khz)
+    trim.sequence(tester, 1.3, 70.0)
+    assert len(calls) == 3
+
+
 def test_transcript_values_and_failures():
     text = "ngspice 3 -> print x\nx = 1.5e-03\ntester_start = 3.5e-05 at= 3.5e-05\nnoise line\n"
     assert values(text) == {"x": 1.5e-3, "tester_start": 3.5e-5}

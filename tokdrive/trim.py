@@ -1,7 +1,8 @@
 """Production trim of idle offset and carrier, run as a tester sequence on one mismatch sample.
 
 At 25 C and 1.2 V: read the DC across the receiver and the period at two code pairs, solve each
-trim linearly, verify once. Then hold the codes at the corner's supply and temperature and read
+trim linearly and verify. Where the verify reading still misses by more than a step, solve again
+through the raw reading and the verify reading, whose span is wider, and verify once more. Then hold the codes at the corner's supply and temperature and read
 the DC across the receiver and the carrier there.
 """
 
@@ -24,6 +25,8 @@ TESTER_PERIODS = 5
 HELD_PERIODS = 10
 SLOWEST_KHZ = 165.0  # lowest code-16 carrier that the generator is held to
 HELD_DRIFT = 0.9  # the held carrier may lie this far below the verify reading
+REFINE_MV = 1.0  # verify residue that earns a second solve
+REFINE_KHZ = 2.0
 VERIFY_MARGIN = 0.95  # the trimmed carrier may miss its target by a step and a curve
 STEP = "20n"
 MAX_STEP = "5n"  # longer steps let a comparator or latch flip fall inside one step, where Newton can fail
@@ -139,8 +142,22 @@ def sequence(tester, vdd, temp):
     ftrim = solve(DEFAULT[0], khz_raw, CODE_B[0], khz_b, TARGET_KHZ, 0, 31)
     otrim = solve(DEFAULT[1], dc_raw, CODE_B[1], dc_b, 0.0, -31, 31)
 
+    slowest = VERIFY_MARGIN * min(khz_raw, khz_b, TARGET_KHZ)
     tester.set(TEST_VDD, TEST_TEMP, ftrim, otrim)
-    dc_test, khz_test = tester.offset_and_carrier(VERIFY_MARGIN * min(khz_raw, khz_b, TARGET_KHZ))
+    dc_test, khz_test = tester.offset_and_carrier(slowest)
+
+    # SECOND SOLVE
+    # The first line is drawn through readings eight codes apart, each taken while the filter still
+    # rings, so a large raw offset can be overshot; the verify reading lies across the target.
+    refined = (ftrim, otrim)
+    if abs(khz_test - TARGET_KHZ) > REFINE_KHZ and ftrim != DEFAULT[0]:
+        refined = (solve(DEFAULT[0], khz_raw, ftrim, khz_test, TARGET_KHZ, 0, 31), refined[1])
+    if abs(dc_test) * 1e3 > REFINE_MV and otrim != DEFAULT[1]:
+        refined = (refined[0], solve(DEFAULT[1], dc_raw, otrim, dc_test, 0.0, -31, 31))
+    if refined != (ftrim, otrim):
+        ftrim, otrim = refined
+        tester.set(TEST_VDD, TEST_TEMP, ftrim, otrim)
+        dc_test, khz_test = tester.offset_and_carrier(slowest)
 
     tester.set(vdd, temp, ftrim, otrim)
     dc_held, khz_held = tester.held(khz_test)
