@@ -32,9 +32,11 @@ save v(outp) v(vdd) v(bat) i(vsup) i(vbias) i(vftrim) i(votrim) i(vcarrier) i(vs
 run
 
 * POWER OVER 20 PERIODS AFTER START-UP
-let half = 0.5*v(bat)[0]
-meas tran start when v(outp)=$&half rise=1 td=40u
-meas tran stop when v(outp)=$&half rise=21 td=40u
+* Periods are counted at 90 % of the supply, because in the dead time the filter's current can
+* lift an output past mid-supply and back, which would count one edge twice.
+let edge = 0.9*v(bat)[0]
+meas tran start when v(outp)=$&edge rise=1 td=40u
+meas tran stop when v(outp)=$&edge rise=21 td=40u
 let power = v(vdd)*i(vsup)
 meas tran supply avg power from=$&start to=$&stop
 let supply_uw = supply*1e6

@@ -64,11 +64,13 @@ Ccw_gni gni vss 5f
 Ccw_cn cn vss 3f
 
 * MIDSCALE
-* Four units of 0.5 uA give 2 uA in the sum node and 6 uA at the pin. Retune imid here.
-XNm1 a ib vss vss sg13_lv_nmos w=2u l=80u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ imid unit
-XNm2 a ib vss vss sg13_lv_nmos w=2u l=80u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNm3 a ib vss vss sg13_lv_nmos w=2u l=80u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNm4 a ib vss vss sg13_lv_nmos w=2u l=80u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Four units of 0.5 uA give 2 uA in the sum node and 6 uA at the pin. Retune imid here: at 79.5 um
+* the units sit 0.6 % above the bias units, where the triangle's time midpoint lies with comparators
+* whose delays are equal at both turning points.
+XNm1 a ib vss vss sg13_lv_nmos w=2u l=79.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ imid unit
+XNm2 a ib vss vss sg13_lv_nmos w=2u l=79.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNm3 a ib vss vss sg13_lv_nmos w=2u l=79.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNm4 a ib vss vss sg13_lv_nmos w=2u l=79.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * OUTPUT
 XPma a1 a vdd vdd sg13_lv_pmos w=60u l=7.5u ng=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ sum node diode, 0.7 to 3.3 uA

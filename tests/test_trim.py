@@ -93,6 +93,22 @@ def test_second_solve_mends_an_overshoot_in_either_direction():
         assert tester.readings == 4
 
 
+class SignedTester(BentTester):
+    """A DAC that steps 0.6 mV a code above zero and 1.0 mV below."""
+
+    def dac(self, code):
+        return 0.0006 * code if code > 0 else 0.0010 * code
+
+
+def test_second_point_lies_on_the_side_that_the_code_takes():
+    for raw_mv, code in ((15.0, -15), (-10.0, 17)):
+        tester = SignedTester(raw_mv)
+        figures = trim.sequence(tester, 1.2, 25.0)
+        assert figures["otrim_code"] == code
+        assert abs(figures["offset_mv"]) < 0.5
+        assert tester.readings == 3
+
+
 def test_no_second_solve_when_the_first_verify_holds():
     tester = FakeTester()
     calls = []

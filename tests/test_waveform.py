@@ -79,3 +79,33 @@ def test_read_table_refuses_garbled_input(tmp_path, text):
 def test_read_table_refuses_missing_file(tmp_path):
     with pytest.raises(WaveformError):
         read_table(tmp_path / "absent.txt", ["time"])
+
+
+def dead_time_glitch(time, value, at, high=1.2):
+    """An output lifted to 0.75 V in the dead time, back to 0.54 V, then driven high, 1 ns each."""
+    glitched = value.copy()
+    for edge in at:
+        index = int(np.searchsorted(time, edge))
+        glitched[index - 3:index] = [0.75, 0.54, 0.54]
+    return glitched
+
+
+def test_hysteresis_counts_a_dead_time_glitch_once():
+    time, value = pwm(5e-6, 0.5, 6)
+    value = dead_time_glitch(time, value, [10e-6, 20e-6])
+    assert len(crossings(time, value, 0.6, True)) == 8
+    rises = crossings(time, value, 0.6, True, hysteresis=0.3)
+    assert len(rises) == 6
+    assert rises[1] == pytest.approx(10e-6, abs=2e-9)
+    falls = crossings(time, value, 0.6, False, hysteresis=0.3)
+    assert len(falls) == 6
+    cycles = periods(time, value, 0.6, hysteresis=0.3)
+    assert cycles[:, 1] == pytest.approx(5e-6, rel=1e-3)
+    assert cycles[:, 2] == pytest.approx(0.5, abs=2e-3)
+
+
+def test_hysteresis_keeps_falling_edges_of_a_falling_glitch():
+    time, value = pwm(5e-6, 0.5, 4)
+    value = 1.2 - dead_time_glitch(time, 1.2 - value, [7.5e-6])
+    assert len(crossings(time, value, 0.6, False)) == 5
+    assert len(crossings(time, value, 0.6, False, hysteresis=0.3)) == 4

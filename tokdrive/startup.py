@@ -17,7 +17,8 @@ def main():
         inside = wave["time"] <= TONE
         time, outp = wave["time"][inside], wave["v(outp)"][inside]
         level = float(wave["v(vdd)"][inside].mean()) / 2
-        seconds = startup_time(time, outp, level, ENABLE, settled_from=TONE - 40e-6)
+        # In the dead time the filter's current can lift an output past mid-supply and back
+        seconds = startup_time(time, outp, level, ENABLE, settled_from=TONE - 40e-6, hysteresis=level / 2)
     except WaveformError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1

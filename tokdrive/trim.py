@@ -28,6 +28,8 @@ HELD_DRIFT = 0.9  # the held carrier may lie this far below the verify reading
 REFINE_MV = 1.0  # verify residue that earns a second solve
 REFINE_KHZ = 2.0
 VERIFY_MARGIN = 0.95  # the trimmed carrier may miss its target by a step and a curve
+EDGE = 0.9  # share of the supply where periods are counted: in the dead time the filter's current
+# can lift an output past mid-supply and back, which would count one edge twice
 STEP = "20n"
 MAX_STEP = "5n"  # longer steps let a comparator or latch flip fall inside one step, where Newton can fail
 COMPOSED = ("ip/schmitt.sp", "ip/hbridge.sp", "ip/tokdrive.sp")
@@ -116,11 +118,12 @@ class Tester:
         """The receiver's DC from the two outputs' duties, which the filter's ringing after start-up
         moves far less than it moves the bridge's average voltage (through the devices' Ron)."""
         half = f"{self.vdd / 2:.6g}"
+        edge = f"{self.vdd * EDGE:.6g}"
         start = f"{settled * 1e6:g}u"
         text = self.session.send([
             f"tran {STEP} {run_length(settled, periods, khz) * 1e6:.4g}u 0 {MAX_STEP}",
-            f"meas tran {name}_start when v(outp)={half} rise=1 td={start}",
-            f"meas tran {name}_stop when v(outp)={half} rise={periods + 1} td={start}",
+            f"meas tran {name}_start when v(outp)={edge} rise=1 td={start}",
+            f"meas tran {name}_stop when v(outp)={edge} rise={periods + 1} td={start}",
             f"let {name}_both = (v(outp) gt {half}) - (v(outn) gt {half})",
             f"meas tran {name}_duty avg {name}_both from=$&{name}_start to=$&{name}_stop",
             f"meas tran {name}_supply avg v(vdd) from=$&{name}_start to=$&{name}_stop",
@@ -137,10 +140,13 @@ def sequence(tester, vdd, temp):
     """The tester steps, then the held run. Returns the figures to print."""
     tester.set(TEST_VDD, TEST_TEMP, *DEFAULT)
     dc_raw, khz_raw = tester.offset_and_carrier()
-    tester.set(TEST_VDD, TEST_TEMP, *CODE_B)
+    # The second point lies on the side that the offset code will take: a positive code raises
+    # the offset, and the DAC's two signs step by different amounts.
+    code_b = (CODE_B[0], -CODE_B[1] if dc_raw > 0 else CODE_B[1])
+    tester.set(TEST_VDD, TEST_TEMP, *code_b)
     dc_b, khz_b = tester.offset_and_carrier(khz_raw)
-    ftrim = solve(DEFAULT[0], khz_raw, CODE_B[0], khz_b, TARGET_KHZ, 0, 31)
-    otrim = solve(DEFAULT[1], dc_raw, CODE_B[1], dc_b, 0.0, -31, 31)
+    ftrim = solve(DEFAULT[0], khz_raw, code_b[0], khz_b, TARGET_KHZ, 0, 31)
+    otrim = solve(DEFAULT[1], dc_raw, code_b[1], dc_b, 0.0, -31, 31)
 
     slowest = VERIFY_MARGIN * min(khz_raw, khz_b, TARGET_KHZ)
     tester.set(TEST_VDD, TEST_TEMP, ftrim, otrim)

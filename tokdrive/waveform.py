@@ -39,21 +39,42 @@ def read_table(path, columns):
     return {name: table[:, header.index(name)] for name in columns}
 
 
-def crossings(time, value, level, rising=True):
-    """Times where value crosses level upward (or downward), by linear interpolation."""
+def crossings(time, value, level, rising=True, hysteresis=0.0):
+    """Times where value crosses level upward (or downward), by linear interpolation.
+
+    With hysteresis, a crossing counts only once value has gone hysteresis past level since the
+    last crossing that counted the other way; of several crossings of level before that, the last.
+    """
     above = value > level
     if rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         index = np.nonzero(above[:-1] & ~above[1:])[0]
+    if hysteresis > 0:
+        index = [i for i in index if _confirmed(value, i, level, rising, hysteresis)]
+        index = np.array(index, dtype=int)
     t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def periods(time, value, level):
+def _confirmed(value, index, level, rising, hysteresis):
+    """The crossing after sample index reaches level +- hysteresis before value crosses level back."""
+    after = value[index + 1:]
+    if rising:
+        back = np.nonzero(after <= level)[0]
+        beyond = np.nonzero(after >= level + hysteresis)[0]
+    else:
+        back = np.nonzero(after >= level)[0]
+        beyond = np.nonzero(after <= level - hysteresis)[0]
+    if len(beyond) == 0:
+        return False
+    return len(back) == 0 or beyond[0] < back[0]
+
+
+def periods(time, value, level, hysteresis=0.0):
     """Start time, length and duty of every whole period, from rising edge to rising edge."""
-    rises = crossings(time, value, level, True)
-    falls = crossings(time, value, level, False)
+    rises = crossings(time, value, level, True, hysteresis)
+    falls = crossings(time, value, level, False, hysteresis)
     found = []
     for start, stop in zip(rises[:-1], rises[1:]):
         inside = falls[(falls > start) & (falls < stop)]
@@ -78,12 +99,12 @@ def settling(cycles, reference, period_tolerance=0.05, duty_tolerance=0.01):
     return int(bad[-1] + 1) if len(bad) else 0
 
 
-def startup_time(time, value, level, enable_time, settled_from, count=5):
+def startup_time(time, value, level, enable_time, settled_from, count=5, hysteresis=0.0):
     """Seconds from enable to the first period after which the PWM stays settled.
 
     The settled period and duty are the medians of the last count periods that start after settled_from.
     """
-    cycles = periods(time, value, level)
+    cycles = periods(time, value, level, hysteresis)
     late = cycles[cycles[:, 0] >= settled_from]
     if len(late) < count:
         raise WaveformError(f"only {len(late)} whole periods after {settled_from:g} s, {count} needed")
