@@ -28,15 +28,15 @@ xdut vdd_bias vdd_ftrim vdd_otrim vdd_carrier vdd_schmitt vdd_input vdd_pwm vdd_
 
 .control
 set num_threads=1
-save v(outp) v(vdd) v(bat) i(vsup) i(vbias) i(vftrim) i(votrim) i(vcarrier) i(vschmitt) i(vinput) i(vpwm) i(vbridge)
+save v(outp) v(xdut.pwm) v(vdd) v(bat) i(vsup) i(vbias) i(vftrim) i(votrim) i(vcarrier) i(vschmitt) i(vinput) i(vpwm) i(vbridge)
 run
 
 * POWER OVER 20 PERIODS AFTER START-UP
-* Periods are counted at 90 % of the supply, because in the dead time the filter's current can
-* lift an output past mid-supply and back, which would count one edge twice.
-let edge = 0.9*v(bat)[0]
-meas tran start when v(outp)=$&edge rise=1 td=40u
-meas tran stop when v(outp)=$&edge rise=21 td=40u
+* Periods are counted on the PWM node, because in the dead time the filter's current can lift
+* an output past any level and back, which would count one edge twice.
+let half = 0.5*v(bat)[0]
+meas tran start when v(xdut.pwm)=$&half rise=1 td=40u
+meas tran stop when v(xdut.pwm)=$&half rise=21 td=40u
 let power = v(vdd)*i(vsup)
 meas tran supply avg power from=$&start to=$&stop
 let supply_uw = supply*1e6

@@ -21,21 +21,21 @@ rinn sn inn 1k
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(rxp) v(rxn) v(vdd) v(bat) i(vsup)
+save v(outp) v(xdut.xblocks.pwm) v(outn) v(rxp) v(rxn) v(vdd) v(bat) i(vsup)
 
 * TWO-POINT DC SLOPE
 * The bridge's own DC over whole periods, scaled by the filter's DC divider, so the filter
 * need not settle.
 tran 20n 115u 0 5n
-* Periods are counted at 90 % of the supply, because in the dead time the filter's current can
-* lift an output past mid-supply and back, which would count one edge twice.
-let edge = 0.9*v(bat)[0]
+* Periods are counted on the PWM node, because in the dead time the filter's current can lift
+* an output past any level and back, which would count one edge twice.
+let half = 0.5*v(bat)[0]
 let bridge = v(outp) - v(outn)
-meas tran pos_start when v(outp)=$&edge rise=1 td=30u
-meas tran pos_stop when v(outp)=$&edge rise=6 td=30u
+meas tran pos_start when v(xdut.xblocks.pwm)=$&half rise=1 td=30u
+meas tran pos_stop when v(xdut.xblocks.pwm)=$&half rise=6 td=30u
 meas tran bridge_pos avg bridge from=$&pos_start to=$&pos_stop
-meas tran neg_start when v(outp)=$&edge rise=1 td=78u
-meas tran neg_stop when v(outp)=$&edge rise=6 td=78u
+meas tran neg_start when v(xdut.xblocks.pwm)=$&half rise=1 td=78u
+meas tran neg_stop when v(xdut.xblocks.pwm)=$&half rise=6 td=78u
 meas tran bridge_neg avg bridge from=$&neg_start to=$&neg_stop
 let gain = (bridge_pos - bridge_neg)/0.7*700/762.8
 set slope_gain = "$&gain"

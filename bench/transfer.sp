@@ -19,24 +19,23 @@ rinn sn inn 1k
 
 .control
 set num_threads=1
-save v(outp) v(bat)
+save v(outp) v(xdut.xblocks.pwm) v(bat)
 run
 
 * DUTY OVER 10 PERIODS
 * Each step is read from the first bridge edge after its own settling time
 let half = 0.5*v(bat)[0]
-* Periods are counted at 90 % of the supply, because in the dead time the filter's current can
-* lift an output past mid-supply and back, which would count one edge twice.
-let edge = 0.9*v(bat)[0]
+* Periods are counted on the PWM node, because in the dead time the filter's current can lift
+* an output past any level and back, which would count one edge twice.
 let duty = v(outp) gt half
-meas tran start1 when v(outp)=$&edge rise=1 td=16u
-meas tran stop1 when v(outp)=$&edge rise=11 td=16u
+meas tran start1 when v(xdut.xblocks.pwm)=$&half rise=1 td=16u
+meas tran stop1 when v(xdut.xblocks.pwm)=$&half rise=11 td=16u
 meas tran duty_neg avg duty from=$&start1 to=$&stop1
-meas tran start2 when v(outp)=$&edge rise=1 td=91u
-meas tran stop2 when v(outp)=$&edge rise=11 td=91u
+meas tran start2 when v(xdut.xblocks.pwm)=$&half rise=1 td=91u
+meas tran stop2 when v(xdut.xblocks.pwm)=$&half rise=11 td=91u
 meas tran duty_idle avg duty from=$&start2 to=$&stop2
-meas tran start3 when v(outp)=$&edge rise=1 td=166u
-meas tran stop3 when v(outp)=$&edge rise=11 td=166u
+meas tran start3 when v(xdut.xblocks.pwm)=$&half rise=1 td=166u
+meas tran stop3 when v(xdut.xblocks.pwm)=$&half rise=11 td=166u
 meas tran duty_pos avg duty from=$&start3 to=$&stop3
 let duty_slope = (duty_pos - duty_neg)/0.5
 let carrier_khz = 10/(stop2 - start2)/1000

@@ -125,10 +125,12 @@ a test or run in this repository.
        level match off by 21 and 12 ns put a level-dependent error into the duty.
      - Duty error and drift after trim
      - A comparator whose reference loop holds the iref pin at the comparison node's voltage, with a
-       damped transimpedance stage, reads 11.1 to 19.6 ns and a match within 1.6 ns at the three
-       corners, pole Q below 1.4, at block level. Its delays still move 4 ns between 1.1 and 1.3 V.
-       It is not yet run in the driver, so the rows stay open.
-     - ``icomp`` bench (rows comparator_delay and comparator_match)
+       damped transimpedance stage. icomp bench: 11.1 to 19.6 ns and a level match within -0.4 and
+       +1.6 ns at the three corners. Its delays still move about 4 ns between 1.1 and 1.3 V. In the
+       driver it takes 24 uA in all at typical, against 16 uA before; imid was retuned for its
+       equal delays at the two turning points.
+     - ``icomp`` bench (rows comparator_delay and comparator_match); planted fault
+       tests/faults/comparator_tail_length.patch, caught by comparator_delay
    * - R14
      - README figures came from block decks run by hand.
      - A figure nobody can repeat

@@ -149,3 +149,36 @@ def test_operating_point_steps_are_not_failures_but_its_end_is():
     assert failures(recovered) == []
     lost = recovered.replace("Note: Source stepping completed", "Warning: source stepping failed")
     assert failures(lost) == ["Warning: source stepping failed"]
+
+
+class FlakySession:
+    """Answers like ngspice, and stops the first tran with a given error."""
+
+    def __init__(self, error):
+        self.error, self.sent = error, []
+
+    def send(self, commands):
+        self.sent.append(commands)
+        if commands[0].startswith("tran") and self.error:
+            error, self.error = self.error, None
+            raise trim.SpiceError(error)
+        return "tester_duty = 1.0e-03\ntester_supply = 1.2\ntester_khz = 200.0\n"
+
+
+def test_a_reading_is_tried_once_more_at_a_shorter_step():
+    session = FlakySession("doAnalyses: TRAN:  Timestep too small; time = 3.4e-06")
+    tester = trim.Tester(session)
+    tester.set(1.2, 25.0, 16, 0)
+    dc, khz = tester.offset_and_carrier()
+    assert khz == pytest.approx(200.0)
+    assert dc == pytest.approx(trim.receiver_dc(1e-3, 1.2))
+    assert tester.retries == 1
+    trans = [batch[0] for batch in session.sent if batch[0].startswith("tran")]
+    assert trans[0].endswith(" 0 5n") and trans[1].endswith(" 0 2n")
+    assert session.sent[-2] == ["reset", "option temp=25.0"]
+
+
+def test_other_errors_are_not_retried():
+    tester = trim.Tester(FlakySession("Error: no such vector v(outp)"))
+    with pytest.raises(trim.SpiceError):
+        tester.offset_and_carrier()

@@ -28,10 +28,11 @@ HELD_DRIFT = 0.9  # the held carrier may lie this far below the verify reading
 REFINE_MV = 1.0  # verify residue that earns a second solve
 REFINE_KHZ = 2.0
 VERIFY_MARGIN = 0.95  # the trimmed carrier may miss its target by a step and a curve
-EDGE = 0.9  # share of the supply where periods are counted: in the dead time the filter's current
-# can lift an output past mid-supply and back, which would count one edge twice
+PWM = "v(xdut.xblocks.pwm)"  # periods are counted here: in the dead time the filter's current can
+# lift an output past any level and back, which would count one edge twice
 STEP = "20n"
 MAX_STEP = "5n"  # longer steps let a comparator or latch flip fall inside one step, where Newton can fail
+RETRY_STEP = "2n"  # one more try of a reading that stopped with 'timestep too small'
 COMPOSED = ("ip/schmitt.sp", "ip/hbridge.sp", "ip/tokdrive.sp")
 
 
@@ -84,7 +85,7 @@ def deck(root, header, netlist):
         f'.include "{root}/bench/world.sp"',
         f'.include "{root}/bench/dut.sp"',
         ".param fcode=16 ocode=0 ton=2u toff=1",
-        ".save v(outp) v(outn) v(vdd)",
+        f".save v(outp) v(outn) v(vdd) {PWM}",
         "vinp sp 0 0.6",
         "vinn sn 0 0.6",
         "rinp sp inp 1k",
@@ -96,12 +97,13 @@ def deck(root, header, netlist):
 class Tester:
     def __init__(self, session):
         self.session = session
-        self.vdd = TEST_VDD
+        self.vdd, self.temp = TEST_VDD, TEST_TEMP
+        self.retries = 0
 
     def set(self, vdd, temp, ftrim, otrim):
         """Supply, temperature and codes for the next reading. The temperature option goes after the
         reset, because a reset restores the deck's own temperature."""
-        self.vdd = vdd
+        self.vdd, self.temp = vdd, temp
         self.session.send([f"alterparam vdd={vdd}", f"alterparam fcode={ftrim}",
                            f"alterparam ocode={offset_pins(otrim)}", "reset", f"option temp={temp}"])
 
@@ -117,13 +119,24 @@ class Tester:
     def read(self, settled, periods, khz, name):
         """The receiver's DC from the two outputs' duties, which the filter's ringing after start-up
         moves far less than it moves the bridge's average voltage (through the devices' Ron)."""
+        try:
+            text = self.session.send(self.reading(name, settled, periods, khz, MAX_STEP))
+        except SpiceError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            self.retries += 1
+            self.session.send(["reset", f"option temp={self.temp}"])
+            text = self.session.send(self.reading(name, settled, periods, khz, RETRY_STEP))
+        found = values(text)
+        return receiver_dc(found[f"{name}_duty"], found[f"{name}_supply"]), found[f"{name}_khz"]
+
+    def reading(self, name, settled, periods, khz, max_step):
         half = f"{self.vdd / 2:.6g}"
-        edge = f"{self.vdd * EDGE:.6g}"
         start = f"{settled * 1e6:g}u"
-        text = self.session.send([
-            f"tran {STEP} {run_length(settled, periods, khz) * 1e6:.4g}u 0 {MAX_STEP}",
-            f"meas tran {name}_start when v(outp)={edge} rise=1 td={start}",
-            f"meas tran {name}_stop when v(outp)={edge} rise={periods + 1} td={start}",
+        return [
+            f"tran {STEP} {run_length(settled, periods, khz) * 1e6:.4g}u 0 {max_step}",
+            f"meas tran {name}_start when {PWM}={half} rise=1 td={start}",
+            f"meas tran {name}_stop when {PWM}={half} rise={periods + 1} td={start}",
             f"let {name}_both = (v(outp) gt {half}) - (v(outn) gt {half})",
             f"meas tran {name}_duty avg {name}_both from=$&{name}_start to=$&{name}_stop",
             f"meas tran {name}_supply avg v(vdd) from=$&{name}_start to=$&{name}_stop",
@@ -131,9 +144,7 @@ class Tester:
             f"print {name}_duty",
             f"print {name}_supply",
             f"print {name}_khz",
-        ])
-        found = values(text)
-        return receiver_dc(found[f"{name}_duty"], found[f"{name}_supply"]), found[f"{name}_khz"]
+        ]
 
 
 def sequence(tester, vdd, temp):
@@ -192,7 +203,9 @@ def main():
     path.write_text(deck(root, header, netlist))
     session = Session(path, folder / "trim.log")
     try:
-        figures = sequence(Tester(session), vdd, temp)
+        tester = Tester(session)
+        figures = sequence(tester, vdd, temp)
+        figures["retries"] = tester.retries
     except (SpiceError, KeyError, ValueError) as error:
         print(f"trim: the sequence stopped: {error!r}; see {folder / 'trim.log'}", file=sys.stderr)
         return 1

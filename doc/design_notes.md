@@ -201,9 +201,18 @@ contributors are the comparator reference pairs and the ib_in copy at 128 um2 (a
 ## Trim overshoot
 
 In the same run four of nine trimmed samples ended outside 4 mV although every raw offset lay
-inside the trim's range. Sample 6 read +15.4 mV raw and -6.2 mV after a code of -19. The tester's
-two readings start 25 us after en while the filter rings, and the idle offset still follows the
-supply that the ringing moves, so the solved slope is off. Not fixed yet.
+inside the trim's range. Sample 6 read +15.4 mV raw and -6.2 mV after a code of -19. The tester
+readings of the next cut showed the cause. The offset DAC steps about 0.6 to 0.9 mV a code for
+positive codes and about 1.0 mV for negative ones, so a line through codes 0 and +8 underestimates
+the slope that a negative code meets and overshoots. The readings also drift by about 1 mV between
+the tester's window (25 to 55 us) and the held one (50 to 105 us) at the same codes.
+
+The tester now takes its second point on the side that the offset code will take (a positive code
+raises the offset), and where the verify reading still misses by more than 1 mV (or 2 kHz) it
+solves again through the raw and verify readings and verifies once more. In the first run with the
+second solve (schematic, typical, 8 samples that finished, before the imid retune below) the held
+offsets read -2.1 to -0.46 mV after raw offsets of -0.7 to +28.2 mV. Unit tests cover both steps
+(tests/test_trim.py).
 
 ## Supply current of each block
 
@@ -238,10 +247,10 @@ not settled. The power bench now finishes at slow_cold. The count over corners, 
 1e-4 and a 0.5 ns step. The carrier read +0.058 % and the idle duty -0.046 % against that
 reference, within the 0.5 % that was asked. The run was made before the bias and mirror resizing.
 
-## Comparator with a reference loop (block level, branch wip/icomp-reference-loop)
+## Comparator with a reference loop
 
-A redesign of icomp was run at block level only (icomp bench and an .ac deck of its local loop,
-schematic). It is kept on its own branch until it runs in the driver.
+The comparator was redesigned at block level and then put into the driver (two in the Schmitt
+trigger, one in the PWM path).
 
 - Static copy error: the long reference devices shift about 1.2 % a 0.1 V of drain voltage, and a
   cascode on the copy had no room. A slow loop now drives the pair's gate so that the iref pin sits
@@ -249,11 +258,58 @@ schematic). It is kept on its own branch until it runs in the driver.
   and supply.
 - Level dependence: the detector compares the gain node with the reference side's own output, so
   what the reference loop leaves (finite gain, pair offset, gate leakage of about 5 nA a device at
-  fast_hot) cancels. Static thresholds stay flat within 0.4 nA over 2 to 10 uA.
+  fast_hot) cancels.
 - Slow crossing: a feedback device of about 400 kohm from the gain node to itri makes the node a
-  transimpedance stage near the crossing. 4 fF across it, mirrored on the reference side, takes the
-  loop's phase margin from 36 to at least 47 deg (pole Q below 1.4).
-- Results: delays 11.1 to 19.6 ns and matches within +1.6 and -0.4 ns at typical, slow_cold and
-  fast_hot, supply current 7.7 uA at typical. Still missed: the delays move about 4 ns between 1.1
-  and 1.3 V at tt, because the self-biased stage's bandwidth follows vdd, and the current is over
-  its 7 uA.
+  transimpedance stage near the crossing. 4 fF across it, mirrored on the reference side, damps the
+  loop. bench/icomp_ac.sp is the deck used for that work; it sets its own corner and is not part
+  of a configuration, so its figures are not quoted.
+- icomp bench (`signoff sim`, schematic): delays 11.1 to 19.6 ns and level matches of -0.4 to +1.6
+  ns at typical, slow_cold and fast_hot. Supply current of the 6 uA cell 7.7, 3.8 and 13.2 uA. The
+  delays still move about 4 ns between 1.1 and 1.3 V at tt, because the self-biased stage's
+  bandwidth follows vdd.
+- In the driver the Schmitt trigger now takes 16.8 uA and the PWM comparator 7.6 uA at typical
+  (idle bench), against 11.2 and 4.8 uA before, and the quiescent power went from 96.4 to 109 uW.
+
+## Idle offset after the comparator change
+
+With the new comparator the part with no mismatch idled at a duty of 0.5042 (idle bench, typical),
+about +9 mV at the receiver, where it had been near zero. The old comparator's delays were
+unequal at the two turning points (up to 81 ns rising at 10 uA against about 20 ns falling at 2 uA),
+which lifted the triangle's time midpoint, and imid had been set against that midpoint. The new
+delays are nearly equal, so the midpoint fell by about 37 nA. The four imid units went from L = 80
+to 79.5 um (0.6 % more current), and the idle duty reads 0.5002 (idle bench, typical).
+
+## Bridge edges in the dead time
+
+Two trim samples held a carrier of 249.7 and 221.8 kHz at the same codes and conditions where their
+verify reading gave 199.7 kHz, and a third stopped because its held window ran out of edges. A
+rerun of one held reading showed clean PWM and Schmitt outputs, and an outp edge that rose to 0.75 V
+in the dead time on the filter's current, fell back to 0.54 V and then rose to the rail, so it
+crossed mid-supply upward twice within 1 ns. Counting at 90 % of the supply did not cure it: in
+another sample outp, falling, was lifted back above 1.08 V in the dead time. Every deck and the
+trim session now count periods on the PWM node (xdut.xblocks.pwm), and read the duty from the
+outputs as before. The start-up script, which reads only the outputs' waveform, finds edges with a
+hysteresis of a quarter of the supply (unit tests with such a glitch in tests/test_waveform.py).
+The start-up waveform at fast_hot of the earlier run, which had given 'the last period is not
+settled', then reads 14.0 us.
+
+## Triangle generator layout
+
+layout/trigen.py draws the generator with the kit's PCells, one device at a time, and wires it
+on its own tracks; `make layout` writes build/gds/trigen.gds through KLayout's own Python, and
+`make layout-plot` renders doc/trigen_layout.png. It measures 383 x 262 um (100,346 um2), most of it
+the capacitor array.
+
+- Ctri: eight 35 um cap_cmim units in the middle of a 6 x 4 array, with the sixteen around them as
+  dummies, their plates tied to vss.
+- The translinear pairs: M1 and M4 interdigitated in pairs along their shared vs1 row, M2 and M3
+  along vs2, with dummies at the ends. The Iref and cascode-diode sources take one pair in each of
+  two PMOS rows, in mirrored order.
+- The output mirror: each of the diode and its three copies in two halves, ABCD DCBA, with dummies
+  at both ends, over their 2 um wide rppd.
+- Guard rings around each row, and every port labelled on metal in the top cell.
+
+With 36 um units the extracted carrier at slow_cold read 162.5 kHz, below the 165 kHz of the
+trimmable row, so the units went to 35 um. The driver's configuration simulates the extracted
+netlist (capacitance only) in every bench; the generator's own wire loads of the schematic were
+removed.
