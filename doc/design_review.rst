@@ -98,9 +98,11 @@ a test or run in this repository.
      - Blocked every whole-driver row
      - Gear, chgtol of 1e-17 and a 5 ns step limit in every whole-driver deck, and 10 fF of wire on
        the logic nodes of the comparator, latch and dead-time logic. No simulator patch and no ideal
-       element. With the present cut three runs of the whole ``signoff run`` still stop or fail
-       (a trim sample, the trim held at 1.1 V, start-up at fast_hot not settled), so the repair is
-       not complete.
+       element. In the cut before this one three runs of the whole ``signoff run`` stopped or
+       failed (a trim sample, the trim held at 1.1 V, start-up at fast_hot not settled). The
+       start-up failure was a dead-time glitch on outp counted as an edge, not a simulator stop
+       (doc/design_notes.md, "Bridge edges in the dead time"). A trim reading that stops with
+       'timestep too small' is now tried once more at a 2 ns step, and the retries are printed.
      - ``make robustness`` (transfer and startup at three corners, nominal and two samples, carrier
        codes 8 and 24, count of finished runs); written, not run yet
    * - R11

@@ -34,40 +34,42 @@ code pins and en as static levels through 1 kohm.
 
 ## Results
 
-Every figure comes from schematics with estimated wire loads; nothing is drawn or extracted yet.
-Unless another run is named, a line comes from one `signoff run signoff/tokdrive.toml` of the
-present netlists, which runs each bench at typical, slow_cold and fast_hot (the trim at typical with
-10 mismatch samples, and at slow_cold and fast_hot without mismatch).
+The triangle generator is drawn (layout/trigen.py) and every driver bench simulates its extracted
+netlist with capacitance; the other blocks are schematics with estimated wire loads. Unless another
+run is named, a line comes from the clean-clone `bash .ci/run` of this release, whose
+`signoff run signoff/tokdrive.toml` runs each bench at typical, slow_cold and fast_hot (the trim at
+typical with 10 mismatch samples, and at slow_cold and fast_hot without mismatch).
 
 | Figure | Value | Bench |
 |---|---|---|
-| Duty-cycle slope, DC input | 0.914 /V at typical; 0.920 at slow_cold, 0.867 at fast_hot | transfer |
-| Carrier at code 16 | 191.3 kHz at typical; 168.7 and 221.0 kHz at slow_cold and fast_hot | transfer |
-| Quiescent power, 1.2 V | 96.4 uW (per-block currents in doc/design_notes.md) | idle |
-| Efficiency at 0.4 mW, 1.1 V | 75.3 %, 76.0 % and 73.8 % at typical, slow_cold and fast_hot (399.85 to 399.99 uW) | power |
-| Start-up, en to settled PWM | 16.4 us at typical, 12.8 us at slow_cold; fast_hot does not settle before the tone | startup |
-| DC across the receiver while disabled | -0.45 to -0.18 mV; outputs at most 3.7 mV | startup |
-| Input loop phase margin | 67.2 to 76.3 deg (30 cases) | loop |
-| Offset before trim, 9 of 10 samples | -14.0 to +15.4 mV; the tenth sample stops | trim, typical |
-| Offset after trim, 9 of 10 samples | -6.7 to +7.2 mV, four samples outside 4 mV | trim, typical |
-| Carrier after trim, 9 of 10 samples | 199.2 to 201.1 kHz | trim, typical |
-| Codes held at the corner, no mismatch | carrier 193.4 and 209.3 kHz, offset +2.54 and +2.45 mV at slow_cold and fast_hot | trim |
-| Codes held at 1.3 V, 25 C, no mismatch | carrier 202.1 kHz, offset -5.26 mV; the run at 1.1 V stops | trim |
-| Comparator delay at 2, 6 and 10 uA | 5.7 to 80.6 ns over corners | icomp |
-| Ramp slope ratio, end over start | 0.949 to 1.092 | trigen |
+| Duty-cycle slope, DC input | 0.904 /V at typical; 0.916 at slow_cold, 0.849 at fast_hot | transfer |
+| Carrier at code 16 | 191.5 kHz at typical; 170.0 and 218.6 kHz at slow_cold and fast_hot | transfer |
+| Idle duty, no mismatch | 0.5002 at typical | idle |
+| Quiescent power, 1.2 V | 110.0 uW (per-block currents in doc/design_notes.md) | idle |
+| Efficiency at 0.4 mW, 1.1 V | @EFF@ | power |
+| Start-up, en to settled PWM | @START@ | startup |
+| DC across the receiver while disabled | @DIS@ | startup |
+| Input loop phase margin | @LOOP@ | loop |
+| Offset before trim, 10 samples | @RAW@ | trim, typical |
+| Offset after trim, 10 samples | @TRIMMED@ | trim, typical |
+| Carrier after trim, 10 samples | @CARRIER@ | trim, typical |
+| Codes held at the corner, no mismatch | @HELD@ | trim |
+| Codes held at 1.1 and 1.3 V, 25 C, no mismatch | @SUPPLY@ | trim |
+| Comparator delay at 2, 6 and 10 uA; level match | 11.1 to 19.6 ns; -0.4 to +1.6 ns | icomp |
+| Ramp slope ratio, end over start | @RAMP@ | trigen |
+| Generator alone, extracted, code 16 | 192.3, 170.8 and 219.2 kHz at typical, slow_cold and fast_hot; DRC clean, LVS matched | `signoff run signoff/trigen.toml` |
+| Generator area | 383 x 262 um, 100,346 um2 (doc/trigen_layout.png) | `make layout` |
 | Carrier and idle duty against reltol 1e-4 and a 0.5 ns step | +0.058 % and -0.046 % (netlist before the bias resizing) | `make accuracy` |
 
-The Python model (THD, model agreement), the trim register and its flow, the drawn and extracted
-generator and the planted faults are not built yet. Every open item stands in `signoff/pending`,
-which CI prints. Longer records are make targets: `make accuracy`, `make robustness` (finished-run
-count of the transfer and startup decks over corners, samples and codes), `make crossings` and
-`make mismatch100`. Only `make accuracy` has been run.
+The crossings are recorded in doc/crossings.md (`make crossings`). The Python model (THD, model
+agreement) and the trim register with its flow are not built yet. Every open item stands in
+`signoff/pending`, which CI prints. `make robustness` (finished-run count of the transfer and
+startup decks over corners, samples and codes) and `make mismatch100` are written and not run.
 
 The whole driver (about 320 MOS) simulates at about 2,300 CPU seconds per simulated ms, with gear, a
 5 ns step limit and chgtol of 1e-17. Per run: transfer about 540 s, idle about 370 s, startup about
-500 s, power about 2,400 s (DC run and two tones), a trim sample 600 to 700 s. The whole
-`signoff run` took 2,510 s of wall time and 303 CPU minutes on 8 cores, and `bash .ci/run` on a
-clean clone with an empty HOME took 2,571 s and ended SIGNOFF OPEN.
+500 s, power about 2,400 s (DC run and two tones), a trim sample 15 to 20 minutes with its second
+solve. @CI@
 
 ## Sign-off
 

@@ -229,16 +229,22 @@ bench reads each through its own 0 V source. At typical (whole `signoff run`, id
 | bridge and dead time | 3.8 |
 | trim DACs | 0.95 |
 
+With the comparator of the reference loop and the extracted generator (idle bench, typical, the
+run before this release's CI) the generator reads 29.9 uA, the Schmitt trigger 16.8, the PWM
+comparator 7.6 and the bridge 5.1 uA, the rest as above, and the supply 110.0 uW.
+
 The plan's 12 uA for the generator left out its four output branches, which carry the triangle's
 6 uA average each. Bringing the core to its budget needs a change of architecture (for example one
 Schmitt comparator with a switched reference, or a triangle at half the current), which is not made.
 
 ## Convergence of this cut
 
-The whole `signoff run` of this cut stopped in three places that had finished before the bias and
-mirror resizing: trim sample 7 at 52 us and the trim at 1.1 V at 9 us, both 'timestep too small'
-at vddp, and the startup bench at fast_hot, whose post script found the last period before the tone
-not settled. The power bench now finishes at slow_cold. The count over corners, samples and codes
+The cut before this one stopped in three places: trim sample 7 at 52 us and the trim at 1.1 V at
+9 us, both 'timestep too small' at vddp, and the startup bench at fast_hot, whose post script found
+the last period before the tone not settled. The last was the dead-time glitch above. In the first
+run of this cut one trim sample stopped at 3.4 us with 'timestep too small'. A trim reading that
+stops so is now tried once more at a 2 ns step (unit test with a session that fails once), and the
+number of retries is printed with the sample's figures. The count over corners, samples and codes
 (`make robustness`) is not run yet.
 
 ## Accuracy of the settings
