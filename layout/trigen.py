@@ -39,25 +39,27 @@ def square(name, x, y, size):
     rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+def cut(name, size, x, y, pads):
+    """A square cut with its metal pads, each given as (layer, half width, half height)."""
+    square(name, x, y, size)
+    for layer_name, half_x, half_y in pads:
+        rect(layer_name, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
 def via1(x, y):
-    square("via1", x, y, 0.19)
-    rect("m1", x - 0.13, y - 0.145, x + 0.13, y + 0.145)
+    cut("via1", 0.19, x, y, [("m1", 0.13, 0.145)])
 
 
 def via2(x, y):
-    square("via2", x, y, 0.19)
-    rect("m2", x - 0.145, y - 0.15, x + 0.145, y + 0.15)
-    rect("m3", x - 0.15, y - 0.145, x + 0.15, y + 0.145)
+    cut("via2", 0.19, x, y, [("m2", 0.145, 0.15), ("m3", 0.15, 0.145)])
 
 
 def via3(x, y):
-    square("via3", x, y, 0.19)
-    rect("m3", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    cut("via3", 0.19, x, y, [("m3", 0.15, 0.25)])
 
 
 def poly_contact(x, y):
-    square("cont", x, y, 0.16)
-    rect("m1", x - 0.13, y - 0.08, x + 0.13, y + 0.08)
+    cut("cont", 0.16, x, y, [("m1", 0.13, 0.08)])
 
 
 def pcell(name, **params):
