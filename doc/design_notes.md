@@ -247,6 +247,12 @@ stops so is now tried once more at a 2 ns step (unit test with a session that fa
 number of retries is printed with the sample's figures. The count over corners, samples and codes
 (`make robustness`) is not run yet.
 
+In the clean-clone run of this release the power bench's first tone at slow_cold stopped with
+'timestep too small' at 85 us. The deck went on, sized its correction tone from the stopped one's
+partial average and drove 1,256 uW, so the bench has no valid tone at slow_cold (signoff voids a
+run with an ngspice error). The deck does not yet stop by itself when a tone stops, and no retry at
+a shorter step is written for it.
+
 ## Accuracy of the settings
 
 `make accuracy` reran the generator and idle decks of one `signoff sim` at typical with reltol
