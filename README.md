@@ -46,17 +46,17 @@ typical with 10 mismatch samples, and at slow_cold and fast_hot without mismatch
 | Carrier at code 16 | 191.5 kHz at typical; 170.0 and 218.6 kHz at slow_cold and fast_hot | transfer |
 | Idle duty, no mismatch | 0.5002 at typical | idle |
 | Quiescent power, 1.2 V | 110.0 uW (per-block currents in doc/design_notes.md) | idle |
-| Efficiency at 0.4 mW, 1.1 V | @EFF@ | power |
-| Start-up, en to settled PWM | @START@ | startup |
-| DC across the receiver while disabled | @DIS@ | startup |
-| Input loop phase margin | @LOOP@ | loop |
-| Offset before trim, 10 samples | @RAW@ | trim, typical |
-| Offset after trim, 10 samples | @TRIMMED@ | trim, typical |
-| Carrier after trim, 10 samples | @CARRIER@ | trim, typical |
-| Codes held at the corner, no mismatch | @HELD@ | trim |
-| Codes held at 1.1 and 1.3 V, 25 C, no mismatch | @SUPPLY@ | trim |
+| Efficiency at 0.4 mW, 1.1 V | typical and fast_hot not seen finished in this session; at slow_cold the first tone stops with 'timestep too small' (pending) | power |
+| Start-up, en to settled PWM | 12.8 us at slow_cold, 14.0 us at fast_hot | startup |
+| DC across the receiver while disabled | -0.63 to -0.18 mV; outputs at most 3.6 mV | startup |
+| Input loop phase margin | 67.2 to 76.3 deg (30 cases) | loop |
+| Offset before trim, 10 samples | -9.7 to +19.5 mV over samples 1 to 6; samples 7 to 10 not seen finished in this session | trim, typical |
+| Offset after trim, 10 samples | -2.9 to +0.3 mV over samples 1 to 6 | trim, typical |
+| Carrier after trim, 10 samples | 198.6 to 201.2 kHz over samples 1 to 6 | trim, typical |
+| Codes held at the corner, no mismatch | not seen finished in this session | trim |
+| Codes held at 1.1 and 1.3 V, 25 C, no mismatch | not seen finished in this session; the cut before read -5.26 mV and 202.1 kHz at 1.3 V | trim |
 | Comparator delay at 2, 6 and 10 uA; level match | 11.1 to 19.6 ns; -0.4 to +1.6 ns | icomp |
-| Ramp slope ratio, end over start | @RAMP@ | trigen |
+| Ramp slope ratio, end over start | 0.927 to 1.108 (extracted); fast_hot's falling ramp misses 1.1 | trigen |
 | Generator alone, extracted, code 16 | 192.3, 170.8 and 219.2 kHz at typical, slow_cold and fast_hot; DRC clean, LVS matched | `signoff run signoff/trigen.toml` |
 | Generator area | 383 x 262 um, 100,346 um2 (doc/trigen_layout.png) | `make layout` |
 | Carrier and idle duty against reltol 1e-4 and a 0.5 ns step | +0.058 % and -0.046 % (netlist before the bias resizing) | `make accuracy` |
@@ -69,7 +69,7 @@ startup decks over corners, samples and codes) and `make mismatch100` are writte
 The whole driver (about 320 MOS) simulates at about 2,300 CPU seconds per simulated ms, with gear, a
 5 ns step limit and chgtol of 1e-17. Per run: transfer about 540 s, idle about 370 s, startup about
 500 s, power about 2,400 s (DC run and two tones), a trim sample 15 to 20 minutes with its second
-solve. @CI@
+solve. The clean-clone `bash .ci/run` of this release (empty HOME) was started and had not finished when these figures were written; the lines above come from its finished runs.
 
 ## Sign-off
 

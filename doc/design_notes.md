@@ -230,8 +230,8 @@ bench reads each through its own 0 V source. At typical (whole `signoff run`, id
 | trim DACs | 0.95 |
 
 With the comparator of the reference loop and the extracted generator (idle bench, typical, the
-run before this release's CI) the generator reads 29.9 uA, the Schmitt trigger 16.8, the PWM
-comparator 7.6 and the bridge 5.1 uA, the rest as above, and the supply 110.0 uW.
+clean-clone CI run of this release) the generator reads 29.9 uA, the Schmitt trigger 16.8, the PWM
+comparator 7.6 and the bridge 6.3 uA, the rest as above, and the supply 110.0 uW.
 
 The plan's 12 uA for the generator left out its four output branches, which carry the triangle's
 6 uA average each. Bringing the core to its budget needs a change of architecture (for example one
