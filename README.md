@@ -50,9 +50,9 @@ typical with 10 mismatch samples, and at slow_cold and fast_hot without mismatch
 | Start-up, en to settled PWM | 12.8 us at slow_cold, 14.0 us at fast_hot | startup |
 | DC across the receiver while disabled | -0.63 to -0.18 mV; outputs at most 3.6 mV | startup |
 | Input loop phase margin | 67.2 to 76.3 deg (30 cases) | loop |
-| Offset before trim, 10 samples | -9.7 to +19.5 mV over samples 1 to 6; samples 7 to 10 not seen finished in this session | trim, typical |
-| Offset after trim, 10 samples | -2.9 to +0.3 mV over samples 1 to 6 | trim, typical |
-| Carrier after trim, 10 samples | 198.6 to 201.2 kHz over samples 1 to 6 | trim, typical |
+| Offset before trim, 10 samples | -9.7 to +19.5 mV, five samples beyond the 8 mV budget | trim, typical |
+| Offset after trim, 10 samples | -2.9 to +0.3 mV | trim, typical |
+| Carrier after trim, 10 samples | 198.6 to 201.4 kHz (extracted generator) | trim, typical |
 | Codes held at the corner, no mismatch | not seen finished in this session | trim |
 | Codes held at 1.1 and 1.3 V, 25 C, no mismatch | not seen finished in this session; the cut before read -5.26 mV and 202.1 kHz at 1.3 V | trim |
 | Comparator delay at 2, 6 and 10 uA; level match | 11.1 to 19.6 ns; -0.4 to +1.6 ns | icomp |
