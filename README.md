@@ -53,8 +53,8 @@ typical with 10 mismatch samples, and at slow_cold and fast_hot without mismatch
 | Offset before trim, 10 samples | -9.7 to +19.5 mV, five samples beyond the 8 mV budget | trim, typical |
 | Offset after trim, 10 samples | -2.9 to +0.3 mV | trim, typical |
 | Carrier after trim, 10 samples | 198.6 to 201.4 kHz (extracted generator) | trim, typical |
-| Codes held at the corner, no mismatch | fast_hot: the session stops at an operating point (gmin and source stepping fail); slow_cold not seen finished | trim |
-| Codes held at 1.1 and 1.3 V, 25 C, no mismatch | not seen finished in this session; the cut before read -5.26 mV and 202.1 kHz at 1.3 V | trim |
+| Codes held at the corner, no mismatch | slow_cold: offset +2.40 mV, carrier 195.2 kHz; fast_hot: the session stops at an operating point (gmin and source stepping fail) | trim |
+| Codes held at 1.1 and 1.3 V, 25 C, no mismatch | offset +4.20 and -5.80 mV, carrier 196.6 and 202.6 kHz at 1.1 and 1.3 V | trim |
 | Comparator delay at 2, 6 and 10 uA; level match | 11.1 to 19.6 ns; -0.4 to +1.6 ns | icomp |
 | Ramp slope ratio, end over start | 0.927 to 1.108 (extracted); fast_hot's falling ramp misses 1.1 | trigen |
 | Generator alone, extracted, code 16 | 192.3, 170.8 and 219.2 kHz at typical, slow_cold and fast_hot; DRC clean, LVS matched | `signoff run signoff/trigen.toml` |
