@@ -166,3 +166,15 @@ a test or run in this repository.
        samples at typical only, so rows of our own hold the codes at slow_cold and fast_hot.
      - ``trim`` bench (rows carrier_held and offset_held at slow_cold and fast_hot); unit test
        ``test_sequence_reads_the_carrier_in_the_held_run``
+   * - R23
+     - With en low on ff silicon at 25 C and 1.2 V, the operating point at trim codes (12, 2) and
+       (24, -8) failed gmin and source stepping and fell back to a transient operating point, which
+       stopped the production trim session.
+     - Stops the trim at fast_hot
+     - Open. Every disabled operating point needs gmin stepping at all three corners, because plain
+       Newton from the all-zero start reaches NaN in its first iteration (the H-bridge alone does
+       too). Switches that hold the cut bias lines at their rails did not change the count and leak
+       about 2 nA each at ff and 70 C, so they were not kept (doc/design_notes.md, "Disabled
+       operating point").
+     - ``disabled`` bench, row disabled_op (pending), 16 codes at typical, slow_cold and fast_hot;
+       unit tests in tests/test_opcheck.py

@@ -325,3 +325,61 @@ With 36 um units the extracted carrier at slow_cold read 162.5 kHz, below the 16
 trimmable row, so the units went to 35 um. The driver's configuration simulates the extracted
 netlist (capacitance only) in every bench; the generator's own wire loads of the schematic were
 removed.
+
+## Disabled operating point
+
+With en low on ff silicon at 25 C and 1.2 V, the trim session stopped at codes (12, 2) and (24, -8),
+where gmin and source stepping failed and ngspice fell back to a transient operating point. The
+disabled testbench (bench/disabled.sp) now solves the operating point with en low at 16 codes: the
+middle, both ends of each code, the corners of the code space, both sides of each major carry and
+the two codes of the trim session. tokdrive/opcheck.py counts the points whose log carries any of
+ngspice 45's fallback notes (gmin stepping, source stepping, transient operating point), and the row
+disabled_op holds that count at zero.
+
+| Run (`signoff sim ... disabled -j 2 --schematic`) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Netlist of this release | 16 of 16 | 16 of 16 | 16 of 16 |
+| With switches on the cut bias lines (not kept) | 16 of 16 | 16 of 16 | 16 of 16 |
+
+Every point needs dynamic gmin stepping. At fast_hot one point also needs true gmin and source
+stepping. Run at ff, 25 C and 1.2 V (`--corner fast_hot --at vdd=1.2 --at temp=25`), point (16, 31)
+failed every fallback, the transient operating point included, and ngspice voided the run.
+
+We first looked for nodes that only cut-off devices hold. Two disabled operating points at tt, 25 C,
+code (12, 2), solved by hand in a scratch folder with rshunt at 1e10 and at 1e12, differ by more than
+50 mV on 43 of 249 nodes:
+
+- the bias block's PMOS cascode nodes (xref, xtg, xin, xtun, xq, xmin, xmax), by up to 1 V, and the
+  generator's copies on the same lines (yr, yn, yn2);
+- the input block's sink gates (0.28 V against 0.02 V), with which the sinks draw about 2.3 uA a side
+  from the input pins;
+- the PWM comparator's output and the dead-time inputs, which take either level;
+- the offset DAC's sum node and its legs, and the internal nodes of logic stacks.
+
+Switches to the rails were then added while en is low: 18 in the bias block (the NMOS mirror gates,
+every cascode node, the DAC reference lines irf and iro, and the ib_tg, ib_in and itun lines) and
+two on the input block's sink gates. The counts did not move. At ff, 25 C and 1.2 V the point that
+had failed completely finished by source stepping, but 10 of 16 points now needed source stepping.
+A minimum 0.5 um / 0.5 um NMOS switch also leaks about 2 nA at ff and 70 C with 0.25 to 0.5 V on its
+drain, whatever its length, which is 0.2 % of the 1 uA lines and about 3 mV of idle offset through
+imid. The switches were therefore not kept.
+
+The cause lies in the start of the iteration rather than in those nodes alone. With plain Newton
+only (`optran 1 0 0 0 0 0`, itl1 = 1) every node is NaN after the first iteration, with and without
+the switches. ngspice starts from all nodes at 0 V, where every MOS is off, and PSP103 has no voltage
+limiting. We removed all blocks but one from the disabled deck at typical, leaving the inputs that
+the removed blocks fed open except pwm:
+
+| Block left alone | Release netlist | With the switches |
+|---|---|---|
+| bias | gmin stepping | direct |
+| Schmitt trigger (two comparators and the latch) | gmin stepping | direct |
+| PWM comparator, either DAC | direct | direct |
+| generator, input block | gmin stepping | gmin stepping |
+| H-bridge, pwm tied to vss | gmin stepping | gmin stepping |
+
+The switches cure the bias block, but the H-bridge is plain logic with every input defined and still
+does not converge directly from that start. The same circuit included in
+another order (ip/tokdrive.sp straight into a scratch deck) converged directly at all 16 points at
+ff, 25 C and 1.2 V, so the pivot order decides whether the first step survives. The trim session's
+two failing codes were not rerun. The row stands in signoff/pending.
