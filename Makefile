@@ -5,13 +5,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test pytest layout layout-plot signoff pending accuracy robustness crossings mismatch100 clean
 
-# Main job: the whole driver at the typical corner. Simulated time and CPU at typical: transfer
-# 0.23 ms, 540 s; idle 0.17 ms, 370 s; power 0.64 or 1.17 ms, 2,500 s. The power bench takes its
-# 1.1 V from the efficiency row.
-sim:
-	$(SIGNOFF) sim signoff/tokdrive.toml transfer --corner typical
-	$(SIGNOFF) sim signoff/tokdrive.toml idle --corner typical
-	$(SIGNOFF) sim signoff/tokdrive.toml power --corner typical
+# Main job: the whole driver at the typical corner, its three benches side by side, so it takes as
+# long as the power bench. The power bench takes its 1.1 V from the efficiency row.
+sim: layout
+	$(SIGNOFF) sim signoff/tokdrive.toml transfer idle power --corner typical -j 3
 
 test: pytest signoff pending
 

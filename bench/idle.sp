@@ -24,7 +24,7 @@ xdut vdd_bias vdd_ftrim vdd_otrim vdd_carrier vdd_schmitt vdd_input vdd_pwm vdd_
 + en ibias inp inn ftrim4 ftrim3 ftrim2 ftrim1 ftrim0
 + otrim5 otrim4 otrim3 otrim2 otrim1 otrim0 outp outn tokdrive_blocks
 
-.tran 20n 170u 0 5n
+.tran 20n 170u 0 10n
 
 .control
 set num_threads=1
@@ -55,6 +55,9 @@ foreach block bias ftrim otrim carrier schmitt input pwm bridge
   let block_ua = current*1e6
   echo "{$block}_ua = $&block_ua"
 end
+
+let simulated_us = time[length(time)-1]*1e6
+echo "simulated_us = $&simulated_us"
 
 * batch mode would run the analysis again after this block
 quit

@@ -8,39 +8,42 @@
 .param vdd=1.2 fcode=16 ocode=0 ton=2u toff=1
 
 * INPUT STEPS
-* -0.25 V, 0 and +0.25 V differential about 0.6 V. Each step holds its settling time and 11.2
-* periods of the slowest carrier (165 kHz), so that 10 whole periods are read inside it.
-vinp sp 0 pwl(0 0.475 84u 0.475 85u 0.6 159u 0.6 160u 0.725)
-vinn sn 0 pwl(0 0.725 84u 0.725 85u 0.6 159u 0.6 160u 0.475)
+* -0.25 V, 0 and +0.25 V differential about 0.6 V. Each step holds its settling time and 6.2
+* periods of the slowest carrier (165 kHz), so that 5 whole periods are read inside it.
+vinp sp 0 pwl(0 0.475 54u 0.475 55u 0.6 97u 0.6 98u 0.725)
+vinn sn 0 pwl(0 0.725 54u 0.725 55u 0.6 97u 0.6 98u 0.475)
 rinp sp inp 1k
 rinn sn inn 1k
 
-.tran 20n 234u 0 5n
+.tran 20n 142u 0 10n
 
 .control
 set num_threads=1
 save v(outp) v(xdut.xblocks.pwm) v(bat)
 run
 
-* DUTY OVER 10 PERIODS
+* DUTY OVER 5 PERIODS
 * Each step is read from the first bridge edge after its own settling time
 let half = 0.5*v(bat)[0]
 * Periods are counted on the PWM node, because in the dead time the filter's current can lift
 * an output past any level and back, which would count one edge twice.
 let duty = v(outp) gt half
 meas tran start1 when v(xdut.xblocks.pwm)=$&half rise=1 td=16u
-meas tran stop1 when v(xdut.xblocks.pwm)=$&half rise=11 td=16u
+meas tran stop1 when v(xdut.xblocks.pwm)=$&half rise=6 td=16u
 meas tran duty_neg avg duty from=$&start1 to=$&stop1
-meas tran start2 when v(xdut.xblocks.pwm)=$&half rise=1 td=91u
-meas tran stop2 when v(xdut.xblocks.pwm)=$&half rise=11 td=91u
+meas tran start2 when v(xdut.xblocks.pwm)=$&half rise=1 td=60u
+meas tran stop2 when v(xdut.xblocks.pwm)=$&half rise=6 td=60u
 meas tran duty_idle avg duty from=$&start2 to=$&stop2
-meas tran start3 when v(xdut.xblocks.pwm)=$&half rise=1 td=166u
-meas tran stop3 when v(xdut.xblocks.pwm)=$&half rise=11 td=166u
+meas tran start3 when v(xdut.xblocks.pwm)=$&half rise=1 td=104u
+meas tran stop3 when v(xdut.xblocks.pwm)=$&half rise=6 td=104u
 meas tran duty_pos avg duty from=$&start3 to=$&stop3
 let duty_slope = (duty_pos - duty_neg)/0.5
-let carrier_khz = 10/(stop2 - start2)/1000
+let carrier_khz = 5/(stop2 - start2)/1000
 echo "duty_slope = $&duty_slope"
 echo "carrier_khz = $&carrier_khz"
+
+let simulated_us = time[length(time)-1]*1e6
+echo "simulated_us = $&simulated_us"
 
 * batch mode would run the analysis again after this block
 quit

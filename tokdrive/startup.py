@@ -7,7 +7,7 @@ from pathlib import Path
 from .waveform import WaveformError, read_table, startup_time
 
 ENABLE = 5e-6  # en rises here in bench/startup.sp
-TONE = 100e-6  # the tone starts here, so the settled PWM is read before it
+TONE = 60e-6  # the tone starts here, so the settled PWM is read before it
 
 
 def main():
