@@ -383,3 +383,64 @@ does not converge directly from that start. The same circuit included in
 another order (ip/tokdrive.sp straight into a scratch deck) converged directly at all 16 points at
 ff, 25 C and 1.2 V, so the pivot order decides whether the first step survives. The trim session's
 two failing codes were not rerun. The row stands in signoff/pending.
+
+## Cost of a whole run
+
+With 8 runs in parallel a whole-driver run cost about three times what the same run costs alone, and
+the clean-clone CI of the corners cut did not finish within signoff's per-run limits. We cut the
+simulated time of every bench, the step limit and the extracted generator, and checked each change
+against a run of the old bench on the same netlist (schematic generator, typical, `signoff sim ...
+--schematic`, runs side by side with 6 to 14 other simulations on the 8 cores, CPU seconds from GNU
+time around each run).
+
+| Bench | Before (5 ns) | After (10 ns) |
+|---|---|---|
+| transfer | 234 us, 630 CPU s; slope 0.92613, carrier 201.50 kHz | 142 us, 356 CPU s; 0.92592, 201.42 kHz |
+| startup | 300 us, 614 CPU s; 15.723 us, disabled DC -0.292 mV, outputs 3.02 mV | 240 us, 372 CPU s; 15.727 us, -0.110 mV, 2.52 mV |
+| idle | 170 us, 440 CPU s; 106.34 uW | 170 us, 10 ns; 106.36 uW (same window, from a 200 us run) |
+| power | 1,165 us, 2,849 CPU s; 399.8 uW, 74.709 % (first tone 411.6 uW) | 1,150 us, 2,399 CPU s; 400.1 uW, 74.720 % (first tone 388.4 uW) |
+
+- The transfer deck reads 5 whole periods a step instead of 10. At a 5 ns limit the new windows
+  alone read 0.92641 and 201.48 kHz, so the windows moved the slope by 0.0003 and the step limit by
+  0.0005.
+- The startup deck starts the tone at 60 us and drops en at 140 us, and reads the disabled state
+  80 to 100 us after en falls as before. At 5 ns the new timing alone read 15.723 us and -0.116 mV.
+- The idle deck keeps its 20 periods from 40 us. A 10-period window from 25 us read 137.8 uW,
+  because the filter's start-up ring moves energy in and out of the supply at 11 kHz (the bridge's
+  current over single periods swings from -45 to +320 uA in the first 80 us, and by about 4 uA
+  around 10 uA at 150 to 190 us). The 20-period window spans about one ring period, which cancels
+  most of it. The bridge's current averaged 3.5 uA over that window against about 10 uA late in the
+  200 us run, so the quiescent figure may read up to about 8 uW low. This is not resolved yet.
+- The power bench's DC run is 100 us and every run checks that it reached its end, so a tone that
+  stops ends the run with no figure. Its first tone still missed by 2.9 %, so both tones ran. The
+  first-tone sizing then changed (see "Power bench first tone").
+
+Step limit, on a 60 us piece of the transfer deck at typical (schematic, runs side by side):
+
+| Settings | CPU s | Accepted / rejected points |
+|---|---|---|
+| gear, 5 ns | 175 | 25,218 / 5,962 |
+| gear, 10 ns | 133 to 142 | 19,622 / 6,070 |
+| gear, 20 ns | 133 | 16,693 / 6,125 |
+| gear, 50 ns | stopped at its last point after 1,414 iterations | - |
+| gear, 10 ns, trtol=10 | 100 | 13,882 / 3,829 |
+| gear, 10 ns, chgtol=1e-16 | 130 | 15,909 / 4,896 |
+| gear, 10 ns, chgtol=1e-15 | 112 | 11,444 / 2,938 |
+
+Most points sit at the comparator, latch and bridge edges, so the limit above 10 ns gains little.
+trtol=10 read a slope of 0.92831 and 201.82 kHz on the whole transfer deck, 0.0024 and 0.2 % from
+the 10 ns run, which is more than we allow a cost change to move, so it was not kept. A larger
+chgtol was not kept either, because the 1e-17 of the kept settings is what removed most Newton
+rejections on this circuit. Every bench and the trim session now run at 10 ns, with gear, reltol 1e-3
+and chgtol 1e-17; `make robustness` counts the runs that finish.
+
+## Power bench first tone
+
+The filter rings during the DC run, and the ring current passes through the bridge's loss. The
+bridge voltage read in the DC windows then gives a slope about 1.4 % low, and the first tone
+landed 2.9 % high at typical (411.6 uW). Reading instead the outputs' drive (each output's duty
+times the pin supply) and fitting the loss as a series resistance from the drive, the bridge
+voltage and the filter current over the same windows (6.57 ohm at typical) gave a slope about 1.5 %
+high, and the first tone landed at 388.4 uW. The first tone is now sized from the geometric mean of
+the two, which would have put it at about 403 uW at typical from the same readings. The correction
+tone still runs when the first misses by more than 1 %.
