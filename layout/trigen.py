@@ -19,6 +19,8 @@ LAYERS = {
 TRACK = 0.6      # signal to shield pitch, M2 tracks and M3 trunks
 WIRE = 0.3       # M2 track and M3 trunk width
 GATE_GAP = 0.18  # poly end to the bar of another gate net
+DUMMY_GAP = 0.07  # dummy poly to diffusion (Gat.d)
+DUMMY_W = 1.0    # widest dummy stripe
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -101,13 +103,14 @@ class Pins:
 class Mos:
     """One PCell transistor row segment, with a gate net per finger and a net per strip.
 
-    Gate nets that start with '~' are dummies and get a contact of their own below the finger.
+    With ends, a dummy poly stripe runs beside the diffusion at either end. It lies on field oxide,
+    so Magic extracts no transistor from it.
     """
 
-    def __init__(self, kind, finger_w, length, gates, strips):
+    def __init__(self, kind, finger_w, length, gates, strips, ends=False):
         assert len(strips) == len(gates) + 1
         self.kind, self.finger_w, self.length = kind, finger_w, length
-        self.gates, self.strips = gates, strips
+        self.gates, self.strips, self.ends = gates, strips, ends
         fingers = len(gates)
         self.cell = pcell(kind, w=f"{finger_w * fingers:.3f}u", l=f"{length:.3f}u", ng=fingers)
         m1 = [b for b in boxes(self.cell, "m1") if abs(b[3] - b[1] - finger_w) < 0.01]
@@ -118,15 +121,19 @@ class Mos:
         assert len(self.gate_x) == fingers
         nets = []
         for net in gates:
-            if not net.startswith("~") and net not in nets:
+            if net not in nets:
                 nets.append(net)
         assert len(nets) <= 2, nets
-        self.top_net = nets[0] if nets else None
+        self.top_net = nets[0]
         self.bottom_net = nets[1] if len(nets) > 1 else None
         self.split = self.bottom_net is not None
         self.narrow = self.strip_x[1] - self.strip_x[0] < 0.85
-        self.left = -0.75 if self.narrow else 0.0
-        self.right = self.strip_x[-1] + 0.15
+        assert not (ends and self.narrow)
+        self.diffusion = (0.0, max(b[2] for b in boxes(self.cell, "activ")))
+        self.dummy_w = min(length, DUMMY_W)
+        reach = DUMMY_GAP + self.dummy_w if ends else 0.0
+        self.left = -0.75 if self.narrow else -reach
+        self.right = self.diffusion[1] + reach
         self.width = self.right - self.left
 
     def draw(self, x0, y0, pins):
@@ -152,7 +159,7 @@ class Mos:
             poly_contact(contact_x, bar + 0.15)
             pins.add(self.top_net, contact_x, bar + 0.15)
 
-        # bottom bar and dummies
+        # bottom bar
         low = y0 - GATE_GAP * 2
         bottom_fingers = [g for g, net in zip(self.gate_x, self.gates) if net == self.bottom_net]
         if bottom_fingers:
@@ -164,13 +171,13 @@ class Mos:
             poly_contact(contact_x, low - 0.15)
             rect("m1", contact_x - 0.08, low - 0.15, contact_x + 0.08, top_y)
             pins.add(self.bottom_net, contact_x, top_y)
-        for (left, right), net in zip(self.gate_x, self.gates):
-            if net.startswith("~"):
-                rect("poly", x0 + left, low - 0.3, x0 + right, y0)
-                contact_x = x0 + (left + right) / 2
-                poly_contact(contact_x, low - 0.15)
-                rect("m1", contact_x - 0.08, low - 0.15, contact_x + 0.08, top_y)
-                pins.add(net[1:], contact_x, top_y)
+
+        # dummy poly on field
+        if self.ends:
+            left = x0 + self.diffusion[0] - DUMMY_GAP
+            right = x0 + self.diffusion[1] + DUMMY_GAP
+            rect("poly", left - self.dummy_w, y0 - 0.18, left, top_y + 0.18)
+            rect("poly", right, y0 - 0.18, right + self.dummy_w, top_y + 0.18)
 
 
 class Rppd:
@@ -221,11 +228,11 @@ class Row:
         inner_y = y0 + ring_w
         device_y = inner_y + 0.5 + 0.66 + 0.3
         x = inner_x + 0.6
-        tallest = 0.0
+        # items are aligned at the top, so the risers of the short ones stay short
+        tallest = max(item.finger_w for item in self.items)
         for item in self.items:
-            item.draw(x - item.left, device_y, pins)
+            item.draw(x - item.left, device_y + tallest - item.finger_w, pins)
             x += item.width + self.gap
-            tallest = max(tallest, item.finger_w)
         right = x - self.gap + 0.6
 
         # channel
@@ -303,20 +310,17 @@ class Row:
             if isinstance(item, Rppd):
                 found += list(item.ends)
                 continue
-            found += [net.lstrip("~") for net in item.gates + item.strips]
+            found += item.gates + item.strips
         found.append(self.ring)
         return found
 
 
-def pairs(order, source, drains, gates, dummy):
-    """Fingers in pairs that share a drain, sources shared along the row, a dummy at each end."""
-    fingers = [dummy]
-    strips = [source, source]
+def pairs(order, source, drains, gates):
+    """Fingers in pairs that share a drain, with the sources shared along the row."""
+    fingers, strips = [], [source]
     for key in order:
         fingers += [gates[key], gates[key]]
         strips += [drains[key], source]
-    fingers.append(dummy)
-    strips.append(source)
     return fingers, strips
 
 
@@ -415,22 +419,21 @@ def capacitors(x0, y0, reach):
 def rows():
     nmos, pmos = "nmos", "pmos"
 
-    # M1 and M4 share vs1; pairs of M1 sit symmetrically among those of M4. Each dummy has gate,
-    # source and drain on one net, so LVS drops it as shorted; with its gate on vss it would stay.
-    m1_pairs = {2, 6, 10, 14, 18, 26, 30, 34, 38, 42}
-    order = ["A" if k in m1_pairs else "B" for k in range(45)]
-    gates, strips = pairs(order, "vs1", {"A": "c1", "B": "c4"}, {"A": "ib", "B": "vc"}, "~vs1")
-    loop_14 = Row("vss", [Mos(nmos, 10, 0.5, gates, strips)])
+    # Fingers are wide wherever they only add in parallel, because Magic extracts each finger as a
+    # transistor and every driver bench simulates the extracted netlist. For the same reason the
+    # matched groups get dummy poly on field rather than dummy transistors.
 
-    # M2 and M3 share vs2; M2 has an odd finger, which sits at the left end
-    gates, strips = ["~c2", "ib"], ["c2", "c2", "vs2"]
+    # TRANSLINEAR LOOP
+    # M1 and M4 share vs1, with two pairs of M1 set symmetrically among seven pairs of M4. M2 and M3
+    # share vs2 on 10 um fingers, which divide both widths, and M2's odd finger sits at the left end.
+    gates, strips = pairs("BBABBBABB", "vs1", {"A": "c1", "B": "c4"}, {"A": "ib", "B": "vc"})
+    loop_14 = Mos(nmos, 50, 0.5, gates, strips, ends=True)
+    gates, strips = ["ib"], ["c2", "vs2"]
     for key in "BABBBBAB":
         net, drain = ("ib", "c2") if key == "A" else ("vc", "c3")
         gates += [net, net]
         strips += [drain, "vs2"]
-    gates.append("~vs2")
-    strips.append("vs2")
-    loop_23 = Row("vss", [Mos(nmos, 10, 0.5, gates, strips)])
+    loop_23 = Mos(nmos, 10, 0.5, gates, strips, ends=True)
 
     cascodes = Row("vss", [
         Mos(nmos, 20, 0.5, ["vbn", "vbn"], ["c4", "x", "c4"]),     # XM4c
@@ -456,13 +459,9 @@ def rows():
         Mos(nmos, 0.5, 0.13, ["vctrl"], ["vss", "vctrlb"]),        # XMnv
     ])
 
-    # XMpr, XMpn and XMpn2 take one pair in each of the two PMOS bias rows, in mirrored order
+    # XMpr, XMpn and XMpn2 take one finger in each of the two PMOS bias rows, in mirrored order
     sources = {"A": "yr", "B": "yn", "C": "yn2"}
-    bias = {key: "vbp" for key in "ABC"}
-    upper_gates, upper_strips = pairs("ABC", "vdd", sources, bias, "~vdd")
-    lower_gates, lower_strips = pairs("CBA", "vdd", sources, bias, "~vdd")
-    sources_row = Row("vdd", [
-        Mos(pmos, 4, 8, upper_gates, upper_strips),                # XMpr, XMpn, XMpn2
+    sources_row = Row("vdd", [Mos(pmos, 8, 8, ["vbp"], ["vdd", sources[key]], ends=True) for key in "ABC"] + [
         Mos(pmos, 1, 8, ["vco"], ["vdd", "vco"]),                  # XMpco
         Mos(pmos, 4, 2, ["icd"], ["vdd", "icd"]),                  # XM8
         Mos(pmos, 4, 2, ["icd"], ["vdd", "u"]),                    # XM9
@@ -470,32 +469,29 @@ def rows():
         Mos(pmos, 1, 0.5, ["vctrl"], ["u", "vc"]),                 # XMsa
         Mos(pmos, 1, 0.5, ["vctrlb"], ["u", "vss"]),               # XMsb
     ], gap=1.0)
-    bias_cascodes = Row("vdd", [
-        Mos(pmos, 4, 8, lower_gates, lower_strips),                # XMpr, XMpn, XMpn2
-        Mos(pmos, 1, 1, ["vbpc"] * 4, ["yr", "d1", "yr", "d1", "yr"]),        # XMprc
-        Mos(pmos, 1, 1, ["vbpc"] * 4, ["yn", "vbn", "yn", "vbn", "yn"]),      # XMpnc
-        Mos(pmos, 1, 1, ["vbpc"] * 4, ["yn2", "vbn2", "yn2", "vbn2", "yn2"]),  # XMpn2c
+    bias_cascodes = Row("vdd", [Mos(pmos, 8, 8, ["vbp"], [sources[key], "vdd"], ends=True) for key in "CBA"] + [
+        Mos(pmos, 4, 1, ["vbpc"], ["yr", "d1"]),                   # XMprc
+        Mos(pmos, 4, 1, ["vbpc"], ["yn", "vbn"]),                  # XMpnc
+        Mos(pmos, 4, 1, ["vbpc"], ["yn2", "vbn2"]),                # XMpn2c
         Mos(pmos, 1, 0.13, ["en"], ["vdd", "enb"]),                # XMpe
         Mos(pmos, 1, 0.13, ["vctrl"], ["vdd", "vctrlb"]),          # XMpv
     ], gap=1.0)
 
-    # output mirror: each device in two halves, ABCD DCBA, dummies at the ends
+    # OUTPUT MIRROR
+    # Each device is drawn in two halves, ABCD DCBA, every half with dummy poly on both sides so
+    # that the outer halves see what the inner ones see. The second half is the mirror image.
     copies = {"A": ("sd", "yd", "x"), "B": ("soa", "yoa", "itri_a"),
               "C": ("sob", "yob", "itri_b"), "D": ("soc", "yoc", "itri_c")}
-    order = "ABCDDCBA"
-    dummy = ["vdd", "vdd", "vdd"]
-    mirror = [Mos(pmos, 5, 2, ["vdd"] * 2, dummy)]
-    for key in order:
-        source, drain, _ = copies[key]
-        mirror.append(Mos(pmos, 5, 2, ["x"] * 4, [source, drain, source, drain, source]))
-    mirror.append(Mos(pmos, 5, 2, ["vdd"] * 2, dummy))
-    cascode = [Mos(pmos, 5, 0.5, ["vdd"] * 2, dummy)]
-    cascode += [Mos(pmos, 5, 0.5, ["vco"] * 2, [copies[k][1], copies[k][2], copies[k][1]]) for k in order]
-    cascode.append(Mos(pmos, 5, 0.5, ["vdd"] * 2, dummy))
+    mirror, cascode = [], []
+    for index, key in enumerate("ABCDDCBA"):
+        source, drain, out = copies[key]
+        mirror.append(Mos(pmos, 10, 2, ["x"] * 2, [source, drain, source], ends=True))
+        ends = [drain, out] if index < 4 else [out, drain]
+        cascode.append(Mos(pmos, 10, 0.5, ["vco"], ends, ends=True))
 
     degeneration = Row("vss", [Rppd(("vdd", "vdd"), 2)] + [Rppd(("vdd", copies[key][0]), 4) for key in "BADC"]
                        + [Rppd(("vdd", "vdd"), 2)], gap=0.6)
-    return [loop_14, loop_23, cascodes, sinks, sources_row, bias_cascodes,
+    return [Row("vss", [loop_14, loop_23]), cascodes, sinks, sources_row, bias_cascodes,
             Row("vdd", mirror, gap=1.0), Row("vdd", cascode, gap=1.0), degeneration]
 
 

@@ -309,19 +309,47 @@ settled', then reads 14.0 us.
 
 layout/trigen.py draws the generator with the kit's PCells, one device at a time, and wires it
 on its own tracks; `make layout` writes build/gds/trigen.gds through KLayout's own Python, and
-`make layout-plot` renders doc/trigen_layout.png. It measures 383 x 262 um (100,346 um2), most of it
+`make layout-plot` renders doc/trigen_layout.png. It measures 350 x 300 um (104,831 um2), most of it
 the capacitor array.
 
 - Ctri: eight 35 um cap_cmim units in the middle of a 6 x 4 array, with the sixteen around them as
   dummies, their plates tied to vss.
-- The translinear pairs: M1 and M4 interdigitated in pairs along their shared vs1 row, M2 and M3
-  along vs2, with dummies at the ends. The Iref and cascode-diode sources take one pair in each of
-  two PMOS rows, in mirrored order.
-- The output mirror: each of the diode and its three copies in two halves, ABCD DCBA, with dummies
-  at both ends, over their 2 um wide rppd.
+- The translinear pairs share one row. M1 and M4 are interdigitated in pairs of 50 um fingers
+  along vs1 (BBABBBABB, A for M1), and M2 and M3 in 10 um fingers along vs2. The Iref and
+  cascode-diode sources take one 8 um finger in each of two PMOS rows, in mirrored order.
+- The output mirror: each of the diode and its three copies in two halves, ABCD DCBA, over their
+  2 um wide rppd.
+- Dummy poly on field at both ends of every matched group (the loop fingers, the PMOS sources and
+  each mirror half), 0.07 um from the diffusion and at most 1 um wide.
 - Guard rings around each row, and every port labelled on metal in the top cell.
+
+Magic extracts every finger as a transistor and keeps dummy transistors whose pins sit on one net,
+so the first cut (10 um loop fingers, 5 um mirror fingers, dummy transistors at the row ends)
+extracted to 223 MOS against 45 in ip/trigen.sp and made the extracted driver 1.7 times slower
+than the schematic. With wide fingers and dummy poly, the netlist of `signoff run
+signoff/trigen.toml` (build/signoff/trigen/netlists/trigen.spice) holds 96 MOS (55 NMOS, 41 PMOS)
+besides the 25 cap_cmim and the rppd segments. LVS merges parallel fingers and does not compare
+ng, so the schematic keeps its ng.
 
 With 36 um units the extracted carrier at slow_cold read 162.5 kHz, below the 165 kHz of the
 trimmable row, so the units went to 35 um. The driver's configuration simulates the extracted
 netlist (capacitance only) in every bench; the generator's own wire loads of the schematic were
 removed.
+
+The trigen bench at code 16, extracted (first cut from `signoff sim`, now from `signoff run`):
+
+| Corner | Carrier, first cut (kHz) | Carrier, now (kHz) | Slope ratios, first cut | Slope ratios, now |
+|---|---|---|---|---|
+| typical | 192.26 | 197.05 | 0.929, 1.052 | 0.944, 1.056 |
+| slow_cold | 170.79 | 173.70 | 0.927, 1.039 | 0.938, 1.031 |
+| fast_hot | 219.16 | 217.76 | 0.932, 1.108 | 0.946, 1.129 |
+
+Slope ratios are given rising, then falling. At typical the schematic reads 202.35 kHz, 0.947
+and 1.040 (`signoff sim signoff/trigen.toml trigen --corner typical --schematic`). The falling ramp at fast_hot bends more because of the
+wider M1 and M4 fingers: in a copy of the schematic, ng = 4 and 14 read 1.119 there against 1.094
+with ng = 20 and 70.
+
+Note that the bench can misread that falling ratio at fast_hot. The current overshoots by about
+0.6 uA after the Schmitt trigger trips, which puts the 93.75 % level a few nA from the trip current,
+and the switching glitch of some 30 nA can cross it. An earlier run of this layout read 0.624 that
+way, where the crossings after the peak give 1.132.
