@@ -166,6 +166,26 @@ a test or run in this repository.
        samples at typical only, so rows of our own hold the codes at slow_cold and fast_hot.
      - ``trim`` bench (rows carrier_held and offset_held at slow_cold and fast_hot); unit test
        ``test_sequence_reads_the_carrier_in_the_held_run``
+   * - R17
+     - With 8 runs in parallel a whole-driver run cost about 7,500 CPU s per simulated ms. In a
+       clean-clone CI signoff stopped the transfer bench at its 30-minute default and a trim sample
+       took 39 of its 40 minutes. The drawn generator extracted to 223 MOS against 45 in its
+       schematic.
+     - CI lands only on a quiet machine
+     - Wide fingers and dummy poly in the generator's layout (96 extracted MOS). Benches read 5
+       periods a step, the startup bench drops en 80 us into its tone, and the power bench's first
+       tone is sized so that it lands without the correction tone where it can. Every run has a
+       10 ns step limit. The trim steps its codes on the running part. Each whole-driver bench sets
+       ``minutes`` from a run with 8 or more others beside it.
+     - CI prints its summed CPU time and each bench's wall time (tokdrive/cost.py); README cost
+       table; ``make robustness`` record in doc/robustness.md
+   * - R22
+     - At slow_cold the power bench's first tone stopped with 'timestep too small' and the deck
+       sized a correction tone from the partial average (1,256 uW).
+     - Wasted run time, figures from a stopped tone
+     - Every transient of the power bench checks that it reached its end and quits at once when it
+       did not, so the run prints no figure and signoff voids it on the simulator's error.
+     - ``power`` bench at three corners
    * - R23
      - With en low on ff silicon at 25 C and 1.2 V, the operating point at trim codes (12, 2) and
        (24, -8) failed gmin and source stepping and fell back to a transient operating point, which
