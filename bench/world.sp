@@ -13,23 +13,24 @@ bibias bat ibias i = 1u*(temper+273.15)/298.15
 ribias bat ibias 100meg
 
 * TRIM PINS
-* Static levels through 1 kohm. fcode is straight binary, ocode is sign (32) plus magnitude.
-vf4 sf4 0 {vdd*(floor(fcode/16)-2*floor(fcode/32))}
-vf3 sf3 0 {vdd*(floor(fcode/8)-2*floor(fcode/16))}
-vf2 sf2 0 {vdd*(floor(fcode/4)-2*floor(fcode/8))}
-vf1 sf1 0 {vdd*(floor(fcode/2)-2*floor(fcode/4))}
-vf0 sf0 0 {vdd*(fcode-2*floor(fcode/2))}
+* Levels through 1 kohm. fcode is straight binary, ocode is sign (32) plus magnitude. Each pin is a
+* constant PWL source, so that the trim session can step it on a running part with alter.
+vf4 sf4 0 pwl(0 {vdd*(floor(fcode/16)-2*floor(fcode/32))})
+vf3 sf3 0 pwl(0 {vdd*(floor(fcode/8)-2*floor(fcode/16))})
+vf2 sf2 0 pwl(0 {vdd*(floor(fcode/4)-2*floor(fcode/8))})
+vf1 sf1 0 pwl(0 {vdd*(floor(fcode/2)-2*floor(fcode/4))})
+vf0 sf0 0 pwl(0 {vdd*(fcode-2*floor(fcode/2))})
 rf4 sf4 ftrim4 1k
 rf3 sf3 ftrim3 1k
 rf2 sf2 ftrim2 1k
 rf1 sf1 ftrim1 1k
 rf0 sf0 ftrim0 1k
-vo5 so5 0 {vdd*(floor(ocode/32)-2*floor(ocode/64))}
-vo4 so4 0 {vdd*(floor(ocode/16)-2*floor(ocode/32))}
-vo3 so3 0 {vdd*(floor(ocode/8)-2*floor(ocode/16))}
-vo2 so2 0 {vdd*(floor(ocode/4)-2*floor(ocode/8))}
-vo1 so1 0 {vdd*(floor(ocode/2)-2*floor(ocode/4))}
-vo0 so0 0 {vdd*(ocode-2*floor(ocode/2))}
+vo5 so5 0 pwl(0 {vdd*(floor(ocode/32)-2*floor(ocode/64))})
+vo4 so4 0 pwl(0 {vdd*(floor(ocode/16)-2*floor(ocode/32))})
+vo3 so3 0 pwl(0 {vdd*(floor(ocode/8)-2*floor(ocode/16))})
+vo2 so2 0 pwl(0 {vdd*(floor(ocode/4)-2*floor(ocode/8))})
+vo1 so1 0 pwl(0 {vdd*(floor(ocode/2)-2*floor(ocode/4))})
+vo0 so0 0 pwl(0 {vdd*(ocode-2*floor(ocode/2))})
 ro5 so5 otrim5 1k
 ro4 so4 otrim4 1k
 ro3 so3 otrim3 1k

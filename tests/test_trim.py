@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from tokdrive import trim
@@ -32,33 +34,114 @@ def test_solve_refuses_flat_readings():
         trim.solve(8, 200.0, 24, 200.0, 200.0, 0, 31)
 
 
+# PIN LEVELS AND CODE STEPS
+
+def test_pin_levels_match_the_world_deck():
+    levels = trim.pin_levels(24, -8, 1.2)  # 11000 and 101000
+    assert [levels[f"vf{bit}"] for bit in range(5)] == [0, 0, 0, 1.2, 1.2]
+    assert [levels[f"vo{bit}"] for bit in range(6)] == [0, 0, 0, 1.2, 0, 1.2]
+    assert trim.pin_levels(1, 1, 1.1)["vf0"] == 1.1 and trim.pin_levels(1, 1, 1.1)["vo0"] == 1.1
+    with pytest.raises(ValueError):
+        trim.pin_levels(32, 0, 1.2)
+    with pytest.raises(ValueError):
+        trim.pin_levels(16, -32, 1.2)
+
+
+def test_a_code_step_rises_over_one_edge_from_the_old_level():
+    points = trim.stepped([(0.0, 0.0)], 50e-6, 1.2)
+    assert points == [(0.0, 0.0), (50e-6, 0.0), (50e-6 + 10e-9, 1.2)]
+    assert trim.pwl_vector(points) == "[ 0 0 5e-05 0 5.001e-05 1.2 ]"
+    down = trim.stepped(points, 80e-6, 0.0)
+    assert trim.pwl_vector(down) == "[ 0 0 5e-05 0 5.001e-05 1.2 8e-05 1.2 8.001e-05 0 ]"
+
+
+def test_a_step_must_follow_the_pins_history():
+    with pytest.raises(ValueError):
+        trim.stepped([(0.0, 0.0), (50e-6, 0.0), (50.01e-6, 1.2)], 40e-6, 0.0)
+    with pytest.raises(ValueError):
+        trim.stepped([], 1e-6, 1.2)
+    with pytest.raises(ValueError):
+        trim.pwl_vector([(1e-6, 0.0)])
+    with pytest.raises(ValueError):
+        trim.pwl_vector([(0.0, 0.0), (2e-6, 0.0), (1e-6, 1.2)])
+    with pytest.raises(ValueError):
+        trim.pwl_vector([])
+
+
+# WINDOWS
+
+def test_window_arithmetic():
+    # two edges after the start at 165 kHz: 2.2 periods of 6.06 us
+    assert trim.first_edges(20e-6, 165.0) == pytest.approx(20e-6 + 2.2 / 165e3)
+    # 5 periods of 5 us from an edge at 30 us, with the 0.2 period tail, then half periods more
+    assert trim.window_stop(30e-6, 5e-6, 5) == pytest.approx(56e-6)
+    assert trim.window_stop(30e-6, 5e-6, 5, 2) == pytest.approx(61e-6)
+    assert trim.window_stop(30e-6, 5e-6, 10) == pytest.approx(81e-6)
+    with pytest.raises(ValueError):
+        trim.first_edges(20e-6, 0.0)
+    with pytest.raises(ValueError):
+        trim.window_stop(30e-6, -5e-6, 5)
+
+
+def test_receiver_dc_sign_and_scale():
+    # outp high 0.1 % of the period longer than outn, on 1.2 V: 1.2 mV at the bridge
+    assert trim.receiver_dc(0.001, 1.2) * 1e3 == pytest.approx(1.2 * 700 / 762.8, rel=1e-6)
+    assert trim.receiver_dc(-0.001, 1.2) < 0
+    assert trim.receiver_dc(0.0, 1.2) == 0
+    with pytest.raises(ValueError):
+        trim.receiver_dc(1.5, 1.2)
+
+
+# THE SEQUENCE ON A FAKE TESTER
+
 class FakeTester:
     """Readings from a linear part: 10 mV at the receiver less 1 mV a code of otrim, carrier 176 kHz
-    plus 1.5 kHz a code of ftrim, and at the held corner the carrier moves up by 8 %."""
+    plus 1.5 kHz a code of ftrim, and away from the test conditions the carrier moves up by 8 %."""
 
     def __init__(self):
         self.vdd, self.temp, self.code = None, None, None
+        self.log = []
 
-    def set(self, vdd, temp, ftrim, otrim):
+    def power_up(self, vdd, temp, ftrim, otrim):
         self.vdd, self.temp, self.code = vdd, temp, (ftrim, otrim)
+        self.log.append(("power_up", vdd, temp, ftrim, otrim))
+
+    def step(self, ftrim, otrim):
+        assert self.vdd is not None
+        self.code = (ftrim, otrim)
+        self.log.append(("step", ftrim, otrim))
+
+    def offset(self):
+        return 0.010 + 0.001 * self.code[1]
+
+    def carrier(self):
+        return 176.0 + 1.5 * self.code[0]
 
     def offset_and_carrier(self, khz=trim.SLOWEST_KHZ):
         assert (self.vdd, self.temp) == (1.2, 25.0)
-        assert khz <= 176.0 + 1.5 * self.code[0]
-        return 0.010 + 0.001 * self.code[1], 176.0 + 1.5 * self.code[0]
+        assert khz <= self.carrier()
+        self.log.append(("read", khz))
+        return self.offset(), self.carrier()
 
-    def held(self, khz):
-        return 0.010 + 0.001 * self.code[1], (176.0 + 1.5 * self.code[0]) * 1.08
+    def held(self, vdd, temp, khz):
+        self.log.append(("held", vdd, temp))
+        drift = 1.0 if (vdd, temp) == (1.2, 25.0) else 1.08
+        return self.offset(), self.carrier() * drift
 
 
-def test_sequence_reads_the_carrier_in_the_held_run():
-    figures = trim.sequence(FakeTester(), 1.3, 70.0)
+def test_sequence_steps_codes_on_one_part_and_holds_them():
+    tester = FakeTester()
+    figures = trim.sequence(tester, 1.3, 70.0)
     assert figures["ftrim_code"] == 16
     assert figures["otrim_code"] == -10
     assert figures["carrier_test_khz"] == pytest.approx(200.0)
     assert figures["carrier_khz"] == pytest.approx(216.0)
     assert figures["offset_raw_mv"] == pytest.approx(10.0)
     assert figures["offset_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert [entry[0] for entry in tester.log] == ["power_up", "read", "step", "read", "step", "read", "held"]
+    assert tester.log[0] == ("power_up", 1.2, 25.0, 16, 0)
+    assert tester.log[2] == ("step", 24, -8)
+    assert tester.log[-1] == ("held", 1.3, 70.0)
 
 
 class BentTester(FakeTester):
@@ -74,12 +157,15 @@ class BentTester(FakeTester):
         near = max(-8, min(8, code))
         return 0.0007 * near + 0.0013 * (code - near)
 
+    def offset(self):
+        return self.raw + self.dac(self.code[1])
+
     def offset_and_carrier(self, khz=trim.SLOWEST_KHZ):
         self.readings += 1
-        return self.raw + self.dac(self.code[1]), 176.0 + 1.5 * self.code[0]
+        return super().offset_and_carrier(khz)
 
-    def held(self, khz):
-        return self.raw + self.dac(self.code[1]), 176.0 + 1.5 * self.code[0]
+    def held(self, vdd, temp, khz):
+        return self.offset(), self.carrier()
 
 
 def test_second_solve_mends_an_overshoot_in_either_direction():
@@ -91,6 +177,7 @@ def test_second_solve_mends_an_overshoot_in_either_direction():
         assert abs(figures["offset_mv"]) < 2.0  # 7.5 mV after the first solve
         assert figures["otrim_code"] * raw_mv < 0
         assert tester.readings == 4
+        assert [entry[0] for entry in tester.log].count("step") == 3
 
 
 class SignedTester(BentTester):
@@ -111,12 +198,173 @@ def test_second_point_lies_on_the_side_that_the_code_takes():
 
 def test_no_second_solve_when_the_first_verify_holds():
     tester = FakeTester()
-    calls = []
-    read = tester.offset_and_carrier
-    tester.offset_and_carrier = lambda khz=trim.SLOWEST_KHZ: calls.append(khz) or read(khz)
     trim.sequence(tester, 1.3, 70.0)
-    assert len(calls) == 3
+    assert [entry[0] for entry in tester.log].count("read") == 3
 
+
+# THE TESTER ON A FAKE NGSPICE
+
+class FakeSpice:
+    """Answers the tester like ngspice on a part whose PWM rises every period from 12 us after each
+    start. The period follows the codes on the pins (176 kHz plus 1.5 kHz a code of ftrim, 8 % up away
+    from 1.2 V), and the duty gives 10 mV at the receiver less 1 mV a code of otrim. stall names the
+    transient runs (counted from 1, tran or resume) that stop with 'timestep too small'."""
+
+    def __init__(self, stall=(), edges_until=1.0):
+        self.stall, self.edges_until = set(stall), edges_until
+        self.sent, self.trans, self.runs = [], [], 0
+        self.params = {"vdd": 1.2, "fcode": 16, "ocode": 0}
+        self.found = {}
+
+    def period(self):
+        khz = 176.0 + 1.5 * self.codes[0]
+        return 1 / (khz * 1e3 * (1.0 if self.params["vdd"] == 1.2 else 1.08))
+
+    def run_to(self, until):
+        self.runs += 1
+        if self.runs in self.stall:
+            raise trim.SpiceError(f"doAnalyses: TRAN:  Timestep too small; time = {self.time:.4g}")
+        while self.edges[-1] + self.period() <= min(until, self.edges_until):
+            self.edges.append(self.edges[-1] + self.period())
+        self.time = until
+
+    def start(self):
+        word = self.params["ocode"]
+        self.codes = [self.params["fcode"], -(word & 31) if word & 32 else word & 31]
+        self.edges, self.time = [12e-6], 0.0
+
+    def alter(self, command):
+        pin, vector = re.match(r"alter @(v[fo]\d)\[pwl\] = \[ (.*) \]$", command).groups()
+        numbers = [float(number) for number in vector.split()]
+        bit = int(pin[2])
+        high = numbers[-1] > self.params["vdd"] / 2
+        if pin.startswith("vf"):
+            self.codes[0] = self.codes[0] & ~(1 << bit) | high << bit
+        else:
+            word = abs(self.codes[1]) + 32 * (self.codes[1] < 0)
+            word = word & ~(1 << bit) | high << bit
+            self.codes[1] = -(word & 31) if word & 32 else word & 31
+
+    def send(self, commands):
+        self.sent.append(list(commands))
+        lines = []
+        for command in commands:
+            if match := re.match(r"alterparam (\w+)=(\S+)", command):
+                self.params[match[1]] = float(match[2]) if match[1] == "vdd" else int(match[2])
+            elif command == "reset":
+                self.start()
+            elif command.startswith("alter @"):
+                self.alter(command)
+            elif match := re.match(r"stop when time > (\S+)", command):
+                self.stop = float(match[1])
+            elif command.startswith("tran"):
+                self.trans.append(command)
+                self.run_to(self.stop)
+            elif command == "resume":
+                self.run_to(self.stop)
+            elif match := re.match(r"meas tran (\w+) when \S+ rise=(\d+) td=(\S+)", command):
+                after = [edge for edge in self.edges if edge > float(match[3])]
+                rise = int(match[2])
+                if len(after) < rise:
+                    raise trim.SpiceError(f"Error: measure  {match[1]}  when(WHEN) : out of interval")
+                self.found[match[1]] = after[rise - 1]
+            elif match := re.match(r"meas tran (\w+)_duty avg", command):
+                dc = 0.010 + 0.001 * self.codes[1]
+                self.found[f"{match[1]}_duty"] = dc / (self.params["vdd"] * trim.RECEIVER)
+            elif match := re.match(r"meas tran (\w+)_supply avg", command):
+                self.found[f"{match[1]}_supply"] = self.params["vdd"]
+            elif match := re.match(r"print (\w+)$", command):
+                lines.append(f"{match[1]} = {self.found[match[1]]:.10e}")
+        return "\n".join(lines) + "\n"
+
+
+def test_tester_trims_a_running_part_in_one_transient():
+    spice = FakeSpice()
+    tester = trim.Tester(spice)
+    figures = trim.trim_part(tester, 1.2, 25.0)
+    assert (figures["ftrim_code"], figures["otrim_code"]) == (16, -10)
+    assert figures["carrier_test_khz"] == pytest.approx(200.0)
+    assert figures["carrier_khz"] == pytest.approx(200.0)
+    assert figures["offset_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["retries"] == 0
+    assert spice.trans == [f"tran {trim.STEP} 0.001 0 {trim.MAX_STEP}"]
+    assert sum(batch.count("reset") for batch in spice.sent) == 1
+
+    # the held reading starts on the verify reading's last edge
+    verify_stop, held_first = spice.found["r3_stop"], spice.found["r4_first"]
+    assert held_first == pytest.approx(verify_stop)
+    assert spice.found["r4_stop"] - held_first == pytest.approx(10 / 200e3)
+    assert tester.time < held_first + 11 / 200e3
+
+
+def test_code_steps_are_alters_of_the_pins_that_change():
+    spice = FakeSpice()
+    tester = trim.Tester(spice)
+    trim.trim_part(tester, 1.2, 25.0)
+    alters = [command for batch in spice.sent for command in batch if command.startswith("alter @")]
+    # (16, 0) to (24, -8) sets vf3, vo3 and the sign; (24, -8) to (16, -10) clears vf3 and sets vo1
+    assert [command.split("[")[0] for command in alters] == [
+        "alter @vf3", "alter @vo3", "alter @vo5", "alter @vf3", "alter @vo1"]
+    first = float(alters[0].split()[6])
+    assert first == pytest.approx(spice.found["r1_stop"], abs=2e-6)
+    assert alters[0] == f"alter @vf3[pwl] = [ 0 0 {first:.12g} 0 {first + 10e-9:.12g} 1.2 ]"
+    assert alters[3].rstrip(" ]").endswith(" 0") and alters[4].rstrip(" ]").endswith(" 1.2")
+    second = spice.found["r2_first"]
+    assert second >= first + trim.STEP_SETTLED
+
+
+def test_the_held_run_at_a_corner_starts_again_there():
+    spice = FakeSpice()
+    tester = trim.Tester(spice)
+    figures = trim.trim_part(tester, 1.3, 70.0)
+    assert len(spice.trans) == 2
+    restart = next(batch for batch in spice.sent[1:] if "reset" in batch and "alterparam vdd=1.3" in batch)
+    assert restart == ["alterparam vdd=1.3", "alterparam fcode=16", "alterparam ocode=42", "reset", "option temp=70.0"]
+    assert figures["carrier_khz"] == pytest.approx(216.0)
+    assert figures["carrier_test_khz"] == pytest.approx(200.0)
+    assert spice.found["r4_first"] > trim.HELD_SETTLED
+    assert spice.found["r4_first"] < trim.HELD_SETTLED + 1 / 216e3
+
+
+def test_a_stalled_sequence_runs_once_more_from_its_start_at_a_shorter_step():
+    spice = FakeSpice(stall=[3])
+    tester = trim.Tester(spice)
+    figures = trim.trim_part(tester, 1.2, 25.0)
+    assert figures["retries"] == 1
+    assert [tran.split()[-1] for tran in spice.trans] == [trim.MAX_STEP, "2n"]
+    assert (figures["ftrim_code"], figures["otrim_code"]) == (16, -10)
+    retry = spice.sent.index(next(batch for batch in spice.sent if batch[-1].endswith(" 0 2n")))
+    assert spice.sent[retry - 1] == ["alterparam vdd=1.2", "alterparam fcode=16", "alterparam ocode=0",
+                                     "reset", "option temp=25.0"]
+
+
+def test_a_second_stall_stops_the_session():
+    tester = trim.Tester(FakeSpice(stall=[2, 5]))
+    with pytest.raises(trim.SpiceError):
+        trim.trim_part(tester, 1.2, 25.0)
+    assert tester.retries == 1
+
+
+def test_other_errors_are_not_retried():
+    class Broken(FakeSpice):
+        def send(self, commands):
+            if any(command.startswith("meas") for command in commands):
+                raise trim.SpiceError("Error: no such vector v(outp)")
+            return super().send(commands)
+
+    tester = trim.Tester(Broken())
+    with pytest.raises(trim.SpiceError):
+        trim.trim_part(tester, 1.2, 25.0)
+    assert tester.retries == 0
+
+
+def test_a_part_that_stops_switching_fails_its_reading():
+    tester = trim.Tester(FakeSpice(edges_until=40e-6))
+    with pytest.raises(trim.SpiceError, match="fewer than 5 periods"):
+        trim.trim_part(tester, 1.2, 25.0)
+
+
+# TRANSCRIPTS
 
 def test_transcript_values_and_failures():
     text = "ngspice 3 -> print x\nx = 1.5e-03\ntester_start = 3.5e-05 at= 3.5e-05\nnoise line\n"
@@ -126,59 +374,9 @@ def test_transcript_values_and_failures():
     assert len(failures(bad)) == 2
 
 
-def test_run_length_holds_the_periods_at_the_slowest_carrier():
-    # 25 us settling, then up to one period to the first edge and 5 periods read, at 200 kHz
-    assert trim.run_length(25e-6, 5, 200.0) == pytest.approx(25e-6 + 6.2 * 5e-6)
-    assert trim.run_length(25e-6, 10, 100.0) > trim.run_length(25e-6, 10, 200.0)
-    with pytest.raises(ValueError):
-        trim.run_length(25e-6, 5, 0.0)
-
-
-def test_receiver_dc_sign_and_scale():
-    # outp high 0.1 % of the period longer than outn, on 1.2 V: 1.2 mV at the bridge
-    assert trim.receiver_dc(0.001, 1.2) * 1e3 == pytest.approx(1.2 * 700 / 762.8, rel=1e-6)
-    assert trim.receiver_dc(-0.001, 1.2) < 0
-    assert trim.receiver_dc(0.0, 1.2) == 0
-    with pytest.raises(ValueError):
-        trim.receiver_dc(1.5, 1.2)
-
-
 def test_operating_point_steps_are_not_failures_but_its_end_is():
     recovered = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
                  "Note: Starting source stepping\nNote: Source stepping completed\n")
     assert failures(recovered) == []
     lost = recovered.replace("Note: Source stepping completed", "Warning: source stepping failed")
     assert failures(lost) == ["Warning: source stepping failed"]
-
-
-class FlakySession:
-    """Answers like ngspice, and stops the first tran with a given error."""
-
-    def __init__(self, error):
-        self.error, self.sent = error, []
-
-    def send(self, commands):
-        self.sent.append(commands)
-        if commands[0].startswith("tran") and self.error:
-            error, self.error = self.error, None
-            raise trim.SpiceError(error)
-        return "tester_duty = 1.0e-03\ntester_supply = 1.2\ntester_khz = 200.0\n"
-
-
-def test_a_reading_is_tried_once_more_at_a_shorter_step():
-    session = FlakySession("doAnalyses: TRAN:  Timestep too small; time = 3.4e-06")
-    tester = trim.Tester(session)
-    tester.set(1.2, 25.0, 16, 0)
-    dc, khz = tester.offset_and_carrier()
-    assert khz == pytest.approx(200.0)
-    assert dc == pytest.approx(trim.receiver_dc(1e-3, 1.2))
-    assert tester.retries == 1
-    trans = [batch[0] for batch in session.sent if batch[0].startswith("tran")]
-    assert trans[0].endswith(" 0 5n") and trans[1].endswith(" 0 2n")
-    assert session.sent[-2] == ["reset", "option temp=25.0"]
-
-
-def test_other_errors_are_not_retried():
-    tester = trim.Tester(FlakySession("Error: no such vector v(outp)"))
-    with pytest.raises(trim.SpiceError):
-        tester.offset_and_carrier()

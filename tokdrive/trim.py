@@ -1,10 +1,4 @@
-"""Production trim of idle offset and carrier, run as a tester sequence on one mismatch sample.
-
-At 25 C and 1.2 V: read the DC across the receiver and the period at two code pairs, solve each
-trim linearly and verify. Where the verify reading still misses by more than a step, solve again
-through the raw reading and the verify reading, whose span is wider, and verify once more. Then hold the codes at the corner's supply and temperature and read
-the DC across the receiver and the carrier there.
-"""
+"""Production trim of idle offset and carrier, run as a tester sequence on one mismatch sample."""
 
 import os
 import re
@@ -19,8 +13,9 @@ TARGET_KHZ = 200.0
 RECEIVER = 700.0 / (700.0 + 2 * 31.4)  # share of the bridge's DC that reaches the receiver
 DEFAULT = (16, 0)  # (ftrim, signed otrim); the first reading also gives the raw offset
 CODE_B = (24, 8)
-SETTLED = 25e-6  # start-up after en, then the tester reads whole periods
-HELD_SETTLED = 50e-6  # the held reading waits out most of the filter's start-up ring
+SETTLED = 25e-6  # first reading, after en at 2 us; an earlier start moves the raw reading by the ring
+STEP_SETTLED = 5e-6  # from a code step to the start of the next reading
+HELD_SETTLED = 35e-6  # held run at other conditions: the outputs' duties still carry the start-up ring
 TESTER_PERIODS = 5
 HELD_PERIODS = 10
 SLOWEST_KHZ = 165.0  # lowest code-16 carrier that the generator is held to
@@ -32,8 +27,15 @@ PWM = "v(xdut.xblocks.pwm)"  # periods are counted here: in the dead time the fi
 # lift an output past any level and back, which would count one edge twice
 STEP = "20n"
 MAX_STEP = "5n"  # longer steps let a comparator or latch flip fall inside one step, where Newton can fail
-RETRY_STEP = "2n"  # one more try of a reading that stopped with 'timestep too small'
+RETRY_STEP = "2n"  # one more try of the sequence after 'timestep too small'
+END = 1e-3  # the transient's own end, never reached: the tester stops it at each reading
+EDGE = 10e-9  # rise and fall time of a code pin
+LEAD = 20e-9  # a code step starts this long after the stop, past the last accepted time point
+TAIL = 0.2  # periods run past the expected end of a window
+EXTENSIONS = 4  # half periods that a window may run on when its last edge is late
 COMPOSED = ("ip/schmitt.sp", "ip/hbridge.sp", "ip/tokdrive.sp")
+FTRIM_PINS = tuple(f"vf{bit}" for bit in range(5))
+OTRIM_PINS = tuple(f"vo{bit}" for bit in range(6))
 
 
 def offset_pins(code):
@@ -51,12 +53,46 @@ def solve(code_a, reading_a, code_b, reading_b, target, low, high):
     return min(high, max(low, round(code)))
 
 
-def run_length(settled, periods, khz):
-    """Seconds of simulation that hold the settling time, up to one period before the first rising
-    edge, and the periods read, at the slowest carrier expected."""
+def pin_levels(ftrim, otrim, vdd):
+    """Volts on each code pin's source in bench/world.sp."""
+    if not 0 <= ftrim <= 31:
+        raise ValueError(f"carrier code {ftrim} is outside 0 to 31")
+    word = offset_pins(otrim)
+    levels = {pin: vdd * (ftrim >> bit & 1) for bit, pin in enumerate(FTRIM_PINS)}
+    levels.update({pin: vdd * (word >> bit & 1) for bit, pin in enumerate(OTRIM_PINS)})
+    return levels
+
+
+def stepped(points, at, level):
+    """A pin's PWL points with a step to level that starts at the given time and lasts one edge."""
+    if not points:
+        raise ValueError("a pin needs its level at time 0 before it can step")
+    if at <= points[-1][0]:
+        raise ValueError(f"a step at {at:g} s does not follow the pin's last point at {points[-1][0]:g} s")
+    return [*points, (at, points[-1][1]), (at + EDGE, level)]
+
+
+def pwl_vector(points):
+    """The alter vector of a PWL source: time and level pairs in brackets."""
+    times = [time for time, _ in points]
+    if not points or times[0] != 0 or any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError(f"PWL times must start at 0 and rise: {times}")
+    return "[ " + " ".join(f"{time:.12g} {level:.6g}" for time, level in points) + " ]"
+
+
+def first_edges(start, khz):
+    """Time by which two rising edges after start have come at the slowest carrier expected."""
     if khz <= 0:
-        raise ValueError(f"no run length for a carrier of {khz} kHz")
-    return settled + (periods + 1.2) / (khz * 1e3)
+        raise ValueError(f"no window for a carrier of {khz} kHz")
+    return start + (2 + TAIL) / (khz * 1e3)
+
+
+def window_stop(first, period, periods, extension=0):
+    """Time by which the window from its first rising edge holds periods whole periods, with the
+    tail and any half periods of extension that a late edge has asked for."""
+    if period <= 0:
+        raise ValueError(f"no window for a period of {period} s")
+    return first + (periods + TAIL + extension / 2) * period
 
 
 def receiver_dc(duty_difference, supply):
@@ -65,6 +101,10 @@ def receiver_dc(duty_difference, supply):
     if not -1 <= duty_difference <= 1:
         raise ValueError(f"a duty difference of {duty_difference} is not a share of a period")
     return duty_difference * supply * RECEIVER
+
+
+def stalled(error):
+    return "timestep too small" in str(error).lower()
 
 
 def composed(root):
@@ -95,77 +135,137 @@ def deck(root, header, netlist):
 
 
 class Tester:
+    """A tester on one running part: codes step on the part's pins while the transient runs on."""
+
     def __init__(self, session):
         self.session = session
-        self.vdd, self.temp = TEST_VDD, TEST_TEMP
+        self.max_step = MAX_STEP
         self.retries = 0
+        self.simulated = 0.0
+        self.readings = 0
+        self.running = False
+        self.time = 0.0
 
-    def set(self, vdd, temp, ftrim, otrim):
-        """Supply, temperature and codes for the next reading. The temperature option goes after the
-        reset, because a reset restores the deck's own temperature."""
-        self.vdd, self.temp = vdd, temp
+    def power_up(self, vdd, temp, ftrim, otrim):
+        """Supply, temperature and codes from time 0. The temperature option goes after the reset,
+        because a reset restores the deck's own temperature."""
         self.session.send([f"alterparam vdd={vdd}", f"alterparam fcode={ftrim}",
                            f"alterparam ocode={offset_pins(otrim)}", "reset", f"option temp={temp}"])
+        self.vdd, self.temp, self.codes = vdd, temp, (ftrim, otrim)
+        self.pins = {pin: [(0.0, level)] for pin, level in pin_levels(ftrim, otrim, vdd).items()}
+        self.alters = []
+        self.simulated += self.time
+        self.running, self.time, self.ready = False, 0.0, SETTLED
+        self.last = None
+
+    def step(self, ftrim, otrim):
+        """New codes on the running part; the next reading waits for them to settle."""
+        at = self.time + LEAD
+        old = pin_levels(*self.codes, self.vdd)
+        for pin, level in pin_levels(ftrim, otrim, self.vdd).items():
+            if level != old[pin]:
+                self.pins[pin] = stepped(self.pins[pin], at, level)
+                self.alters.append(f"alter @{pin}[pwl] = {pwl_vector(self.pins[pin])}")
+                self.ready = at + STEP_SETTLED
+        self.codes = (ftrim, otrim)
 
     def offset_and_carrier(self, khz=SLOWEST_KHZ):
-        """DC that reaches the receiver and the carrier over 5 whole periods, at the conditions set;
-        khz is the slowest carrier expected, which sets the run's length."""
-        return self.read(SETTLED, TESTER_PERIODS, khz, "tester")
+        """DC that reaches the receiver and the carrier over 5 whole periods at the codes set; khz is
+        the slowest carrier expected."""
+        return self.read(max(self.ready, self.time), TESTER_PERIODS, khz)
 
-    def held(self, khz):
-        """DC that reaches the receiver and the carrier over 10 whole periods."""
-        return self.read(HELD_SETTLED, HELD_PERIODS, khz * HELD_DRIFT, "held")
+    def held(self, vdd, temp, khz):
+        """DC that reaches the receiver and the carrier over 10 whole periods at the corner's supply
+        and temperature, with the codes held. At the test conditions the part runs on from the last
+        reading's final edge; elsewhere it starts again at the new conditions."""
+        if self.running and (vdd, temp) == (self.vdd, self.temp):
+            edge, period = self.last
+            start = edge - period / 4
+        else:
+            self.power_up(vdd, temp, *self.codes)
+            start = HELD_SETTLED
+        return self.read(start, HELD_PERIODS, khz * HELD_DRIFT)
 
-    def read(self, settled, periods, khz, name):
-        """The receiver's DC from the two outputs' duties, which the filter's ringing after start-up
-        moves far less than it moves the bridge's average voltage (through the devices' Ron)."""
+    def slow_down(self):
+        """The shorter step for a second attempt of the whole sequence."""
+        self.max_step = RETRY_STEP
+        self.retries += 1
+
+    def advance(self, until):
+        """Run the part on to the given time, applying the code steps that wait."""
+        if until <= self.time:
+            return
+        stop = f"stop when time > {until:.12g}"
+        if self.running:
+            self.session.send(["delete all", *self.alters, stop, "resume"])
+        else:
+            self.session.send(["delete all", *self.alters, stop, f"tran {STEP} {END:g} 0 {self.max_step}"])
+        self.alters, self.running, self.time = [], True, until
+
+    def edge(self, name, rise, after):
+        """Time of a rising PWM edge after a given time, or None where the run holds too few."""
         try:
-            text = self.session.send(self.reading(name, settled, periods, khz, MAX_STEP))
+            text = self.session.send([f"meas tran {name} when {PWM}={self.vdd / 2:.6g} rise={rise} "
+                                      f"td={after:.12g}", f"print {name}"])
         except SpiceError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            self.retries += 1
-            self.session.send(["reset", f"option temp={self.temp}"])
-            text = self.session.send(self.reading(name, settled, periods, khz, RETRY_STEP))
-        found = values(text)
-        return receiver_dc(found[f"{name}_duty"], found[f"{name}_supply"]), found[f"{name}_khz"]
+            if "out of interval" in str(error):
+                return None
+            raise
+        return values(text)[name]
 
-    def reading(self, name, settled, periods, khz, max_step):
+    def read(self, start, periods, khz):
+        """The receiver's DC from the two outputs' duties, which the filter's ringing moves far less
+        than it moves the bridge's average voltage (through the devices' Ron), and the carrier."""
+        self.readings += 1
+        name = f"r{self.readings}"
+        self.advance(first_edges(start, khz))
+        first = self.edge(f"{name}_first", 1, start)
+        second = self.edge(f"{name}_second", 2, start)
+        if first is None or second is None:
+            raise SpiceError(f"reading {name}: no whole PWM period after {start:.4g} s")
+
+        # WINDOW
+        for extension in range(EXTENSIONS + 1):
+            self.advance(window_stop(first, second - first, periods, extension))
+            stop = self.edge(f"{name}_stop", periods + 1, start)
+            if stop is not None:
+                break
+        else:
+            raise SpiceError(f"reading {name}: fewer than {periods} periods by {self.time:.4g} s")
+
+        # DUTY AND SUPPLY
         half = f"{self.vdd / 2:.6g}"
-        start = f"{settled * 1e6:g}u"
-        return [
-            f"tran {STEP} {run_length(settled, periods, khz) * 1e6:.4g}u 0 {max_step}",
-            f"meas tran {name}_start when {PWM}={half} rise=1 td={start}",
-            f"meas tran {name}_stop when {PWM}={half} rise={periods + 1} td={start}",
+        span = f"from={first:.12g} to={stop:.12g}"
+        found = values(self.session.send([
             f"let {name}_both = (v(outp) gt {half}) - (v(outn) gt {half})",
-            f"meas tran {name}_duty avg {name}_both from=$&{name}_start to=$&{name}_stop",
-            f"meas tran {name}_supply avg v(vdd) from=$&{name}_start to=$&{name}_stop",
-            f"let {name}_khz = {periods}/({name}_stop-{name}_start)/1000",
+            f"meas tran {name}_duty avg {name}_both {span}",
+            f"meas tran {name}_supply avg v(vdd) {span}",
             f"print {name}_duty",
             f"print {name}_supply",
-            f"print {name}_khz",
-        ]
+        ]))
+        self.last = (stop, (stop - first) / periods)
+        return receiver_dc(found[f"{name}_duty"], found[f"{name}_supply"]), periods / (stop - first) / 1e3
 
 
 def sequence(tester, vdd, temp):
-    """The tester steps, then the held run. Returns the figures to print."""
-    tester.set(TEST_VDD, TEST_TEMP, *DEFAULT)
+    """The tester steps on one running part, then the held reading. Returns the figures to print."""
+    tester.power_up(TEST_VDD, TEST_TEMP, *DEFAULT)
     dc_raw, khz_raw = tester.offset_and_carrier()
     # The second point lies on the side that the offset code will take: a positive code raises
     # the offset, and the DAC's two signs step by different amounts.
     code_b = (CODE_B[0], -CODE_B[1] if dc_raw > 0 else CODE_B[1])
-    tester.set(TEST_VDD, TEST_TEMP, *code_b)
+    tester.step(*code_b)
     dc_b, khz_b = tester.offset_and_carrier(khz_raw)
     ftrim = solve(DEFAULT[0], khz_raw, code_b[0], khz_b, TARGET_KHZ, 0, 31)
     otrim = solve(DEFAULT[1], dc_raw, code_b[1], dc_b, 0.0, -31, 31)
 
     slowest = VERIFY_MARGIN * min(khz_raw, khz_b, TARGET_KHZ)
-    tester.set(TEST_VDD, TEST_TEMP, ftrim, otrim)
+    tester.step(ftrim, otrim)
     dc_test, khz_test = tester.offset_and_carrier(slowest)
 
     # SECOND SOLVE
-    # The first line is drawn through readings eight codes apart, each taken while the filter still
-    # rings, so a large raw offset can be overshot; the verify reading lies across the target.
+    # The first line is drawn through readings eight codes apart, so a large raw offset can be
+    # overshot; the verify reading then lies across the target.
     refined = (ftrim, otrim)
     if abs(khz_test - TARGET_KHZ) > REFINE_KHZ and ftrim != DEFAULT[0]:
         refined = (solve(DEFAULT[0], khz_raw, ftrim, khz_test, TARGET_KHZ, 0, 31), refined[1])
@@ -173,11 +273,10 @@ def sequence(tester, vdd, temp):
         refined = (refined[0], solve(DEFAULT[1], dc_raw, otrim, dc_test, 0.0, -31, 31))
     if refined != (ftrim, otrim):
         ftrim, otrim = refined
-        tester.set(TEST_VDD, TEST_TEMP, ftrim, otrim)
+        tester.step(ftrim, otrim)
         dc_test, khz_test = tester.offset_and_carrier(slowest)
 
-    tester.set(vdd, temp, ftrim, otrim)
-    dc_held, khz_held = tester.held(khz_test)
+    dc_held, khz_held = tester.held(vdd, temp, khz_test)
     return {
         "offset_raw_mv": dc_raw * 1e3,
         "carrier_raw_khz": khz_raw,
@@ -188,6 +287,19 @@ def sequence(tester, vdd, temp):
         "offset_mv": dc_held * 1e3,
         "carrier_khz": khz_held,
     }
+
+
+def trim_part(tester, vdd, temp):
+    """The sequence, run once more from its start at the shorter step if the transient stalls."""
+    try:
+        figures = sequence(tester, vdd, temp)
+    except SpiceError as error:
+        if not stalled(error):
+            raise
+        tester.slow_down()
+        figures = sequence(tester, vdd, temp)
+    figures["retries"] = tester.retries
+    return figures
 
 
 def main():
@@ -204,8 +316,8 @@ def main():
     session = Session(path, folder / "trim.log")
     try:
         tester = Tester(session)
-        figures = sequence(tester, vdd, temp)
-        figures["retries"] = tester.retries
+        figures = trim_part(tester, vdd, temp)
+        session.send([f"echo simulated {(tester.simulated + tester.time) * 1e6:.1f} us"])
     except (SpiceError, KeyError, ValueError) as error:
         print(f"trim: the sequence stopped: {error!r}; see {folder / 'trim.log'}", file=sys.stderr)
         return 1
