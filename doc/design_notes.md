@@ -325,3 +325,99 @@ With 36 um units the extracted carrier at slow_cold read 162.5 kHz, below the 16
 trimmable row, so the units went to 35 um. The driver's configuration simulates the extracted
 netlist (capacitance only) in every bench; the generator's own wire loads of the schematic were
 removed.
+
+## Tester on a running part
+
+The trim session now runs the tester on one running part instead of restarting the transient for
+every reading. The code pins of bench/world.sp are constant PWL sources, `pwl(0 {expr})` with the
+old expressions, so every other deck sees the same levels (the transfer and idle decks of
+`signoff sim` gave the same initial transient solution as before, node for node). The session
+stops the transient, alters the vector of each pin whose level changes and resumes; the step starts
+20 ns after the stop and takes 10 ns. A reading runs on until two rising edges of
+xdut.xblocks.pwm have passed its start, takes the period from them, and stops 0.2 period after its
+last expected edge, running on by half periods if that edge is late.
+
+| Step | Codes | Reading starts | Periods |
+|---|---|---|---|
+| Raw reading | 16, 0 | first PWM edge after 25 us | 5 |
+| Second point | 24, +8 or -8 | first edge 5 us after the step | 5 |
+| Verify | solved | first edge 5 us after the step | 5 |
+| Second verify, where the first misses | solved again | first edge 5 us after the step | 5 |
+| Held, at 25 C and 1.2 V | held | the verify's last edge | 10 |
+| Held, at other conditions | held | reset, first edge after 50 us | 10 |
+
+A reading that stops with 'timestep too small' now reruns the whole sequence from its start at a
+2 ns step, once, and counts as one retry.
+
+### Settling times
+
+We chose them from two runs of our own on the nominal part at typical (schematic, 5 ns), which
+dumped the outputs and read the DC and the period of every PWM period:
+
+- After a code step the carrier is settled in the first whole period. The first whole period's DC
+  reads up to 1 mV high, and 5-period windows from it read 0.28, 0.18 and -0.02 mV away from the
+  window one period later (three steps). The 5 us wait puts the window on the second whole period.
+- The raw reading keeps its start at 25 us. At codes 16 and 0 the DC settles to -14.9 mV by 37 us,
+  and the raw window (27.6 to 52.5 us) reads -15.8 mV, so any earlier start moves offset_raw_mv by
+  more than 0.2 mV (-17.4 mV from 17.7 us).
+- After a reset the outputs' duties do carry the filter's ring. At codes 15 and 15 the DC of single
+  periods swung between -2.3 and +2.5 mV for 80 us after en, and 10-period windows from 18 to 38 us
+  read +0.7 to +1.15 mV. After a later step back to the same codes the windows read -0.50 to
+  -0.71 mV from the second period on. At slow_cold with codes 22 and 10 the 10-period windows read
+  5.39 mV from 39.5 us and 4.61 mV from 55.0 us, and single periods still moved by 1 mV at 100 us.
+  A held run that starts at 16 us, after the oscillator's start-up, would therefore read the ring,
+  and the held run at other conditions keeps its 50 us. Its reading still carries about 1 mV of
+  ring at some codes, which is not mended.
+
+The simulation itself limits what a comparison can show. With a 5 ns step the PWM edges land with
+about 4 ns of jitter, so single periods read in steps of about 0.9 mV and 0.08 % of the carrier.
+Stopping and resuming once is enough to move the trajectory: the raw reading of the nominal part,
+in the same window, read -15.66 mV and 201.51 kHz against -15.84 mV and 201.47 kHz.
+
+### Runs before and after
+
+Every run is `signoff sim signoff/tokdrive.toml trim --schematic` at a 5 ns step. Before is commit
+ffa71ee, after is the first commit of this change, whose held run at other conditions read from
+35 us. CPU seconds per session were read from the ngspice process, except for the sessions at typical
+before, which are a third of the three sessions' total. The totals at typical come from GNU time
+around signoff sim (user time, with up to 12 other runs on the 8 cores).
+
+| Session | Run | Codes | Raw mV, kHz | Verify mV, kHz | Held mV, kHz | Simulated us | CPU s |
+|---|---|---|---|---|---|---|---|
+| typical, nominal | before | 16, 14 | -15.84, 201.47 | -0.02, 201.61 | -1.17, 201.58 | 345 | about 850 |
+| typical, nominal | after | 15, 15 | -15.66, 201.51 | -0.81, 198.48 | -0.63, 198.53 | 205 | 496 |
+| typical, 1.1 V | before | 16, 14 | as above | as above | +5.68, 197.77 | 345 | about 850 |
+| typical, 1.1 V | after | 15, 15 | as above | as above | +7.47, 194.83 | 246 | 562 |
+| typical, 1.3 V | before | 16, 14 | as above | as above | -9.19, 204.70 | 345 | about 850 |
+| typical, 1.3 V | after | 15, 15 | as above | as above | -6.90, 201.64 | 243 | 595 |
+| slow_cold, nominal | before | 22, 9 | -9.17, 183.63 | +0.28, 199.84 | +3.71, 193.70 | 355 | 877 |
+| slow_cold, nominal | after | 22, 10 | -9.31, 183.65 | -0.33, 199.85 | +5.16, 193.76 | 255 | 615 |
+| typical, sample 1 | before | 18, 13 | -12.18, 195.26 | +0.35, 201.02 | -0.87, 200.98 | 348 | 782 |
+| typical, sample 1 | after | 18, 13 | -12.20, 195.25 | -1.58, 200.93 | -1.35, 201.00 | 207 | 479 |
+
+The three sessions at typical took 2,539 CPU s before and 1,662 CPU s after. Every session here
+took a second solve, before and after.
+
+What moved, and why:
+
+- The raw readings moved by at most 0.18 mV and 0.02 %, within the rule of 0.2 mV and 0.2 %.
+- The nominal part's carrier solution lies at code 15.49, so the stop and resume alone turned 16
+  into 15 and moved its carrier figures by 1.5 %. The solved offset codes moved by one code at
+  typical and at slow_cold, because the second point is now read on the running part (sample 1:
+  -6.81 mV against -5.60 mV after a restart).
+- Sample 1 kept its codes. Its held offset moved by 0.48 mV, from a restart read at 52.5 to
+  102.3 us to the running part read at 155.7 to 205.5 us; its verify reading on the running part
+  (-1.58 mV) agrees with the held one, where before they differed by 1.2 mV. The held carrier moved
+  by 0.01 %.
+- The held offsets at 1.1 and 1.3 V and at slow_cold moved by 1.4 to 2.3 mV, of which one offset
+  code, 35 us instead of 50 us (0.78 mV at slow_cold in the study above) and the carrier code at
+  typical account for most. They were not rerun with the 50 us start.
+
+With the 50 us start a held session at other conditions takes about 15 us more than in the table,
+so about 260 to 270 us with a second solve. The typical sample took 205 to 207 us with its second
+solve; the readings alone ask about 170 us without one. Neither meets the 0.18 ms and 0.22 ms that
+were aimed at while every session here needs a second solve.
+
+
+Not run: fast_hot, the ten CI samples, the extracted generator, the held sessions with the 50 us
+start, and a count of finished runs at the 10 ns step.
