@@ -351,11 +351,12 @@ A reading that stops with 'timestep too small' now reruns the whole sequence fro
 
 ### Settling times
 
-We chose them from two runs of our own on the nominal part at typical (schematic, 5 ns), which
-dumped the outputs and read the DC and the period of every PWM period:
+We chose them from three runs of our own (schematic, 5 ns, nominal part) that dumped the outputs
+and read the DC and the period of every PWM period: typical with three code steps, typical from
+codes 15 and 15 with a step away and back, and a held run at slow_cold with codes 22 and 10.
 
 - After a code step the carrier is settled in the first whole period. The first whole period's DC
-  reads up to 1 mV high, and 5-period windows from it read 0.28, 0.18 and -0.02 mV away from the
+  reads 0.5 to 1.6 mV high, and 5-period windows from it read 0.28, 0.18 and -0.02 mV away from the
   window one period later (three steps). The 5 us wait puts the window on the second whole period.
 - The raw reading keeps its start at 25 us. At codes 16 and 0 the DC settles to -14.9 mV by 37 us,
   and the raw window (27.6 to 52.5 us) reads -15.8 mV, so any earlier start moves offset_raw_mv by
@@ -417,7 +418,6 @@ With the 50 us start a held session at other conditions takes about 15 us more t
 so about 260 to 270 us with a second solve. The typical sample took 205 to 207 us with its second
 solve; the readings alone ask about 170 us without one. Neither meets the 0.18 ms and 0.22 ms that
 were aimed at while every session here needs a second solve.
-
 
 Not run: fast_hot, the ten CI samples, the extracted generator, the held sessions with the 50 us
 start, and a count of finished runs at the 10 ns step.
