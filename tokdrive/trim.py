@@ -26,7 +26,7 @@ VERIFY_MARGIN = 0.95  # the trimmed carrier may miss its target by a step and a 
 PWM = "v(xdut.xblocks.pwm)"  # periods are counted here: in the dead time the filter's current can
 # lift an output past any level and back, which would count one edge twice
 STEP = "20n"
-MAX_STEP = "5n"  # longer steps let a comparator or latch flip fall inside one step, where Newton can fail
+MAX_STEP = "10n"  # a flip that falls inside one step can stop Newton; the sequence then reruns at RETRY_STEP
 RETRY_STEP = "2n"  # one more try of the sequence after 'timestep too small'
 END = 1e-3  # the transient's own end, never reached: the tester stops it at each reading
 EDGE = 10e-9  # rise and fall time of a code pin

@@ -412,12 +412,31 @@ What moved, and why:
   by 0.01 %.
 - The held offsets at 1.1 and 1.3 V and at slow_cold moved by 1.4 to 2.3 mV, of which one offset
   code, 35 us instead of 50 us (0.78 mV at slow_cold in the study above) and the carrier code at
-  typical account for most. They were not rerun with the 50 us start.
+  typical account for most. Only the 10 ns runs below use the 50 us start at 1.1 V and slow_cold.
 
 With the 50 us start a held session at other conditions takes about 15 us more than in the table,
 so about 260 to 270 us with a second solve. The typical sample took 205 to 207 us with its second
 solve; the readings alone ask about 170 us without one. Neither meets the 0.18 ms and 0.22 ms that
 were aimed at while every session here needs a second solve.
 
-Not run: fast_hot, the ten CI samples, the extracted generator, the held sessions with the 50 us
+A rerun of slow_cold with the 50 us start (5 ns) stopped with 'timestep too small' at vddp in the
+held run at 56.2 us, the time at which our own held run with the same codes and conditions had
+stopped. Its rerun from the start at 2 ns stopped at 87.9 us in the tester steps, so the session
+failed. The session with the 35 us start had finished.
+
+### Step limit
+
+After these runs the step limit went to 10 ns (MAX_STEP), with the rerun at 2 ns kept. Sessions
+at 10 ns (the commit that sets it, schematic):
+
+| Session | Codes | Raw mV, kHz | Verify mV, kHz | Held mV, kHz | Simulated us | CPU s |
+|---|---|---|---|---|---|---|
+| typical, nominal | 16, 16 | -15.83, 201.49 | +0.27, 201.53 | +0.07, 201.51 | 204 | 474 |
+| typical, 1.1 V | 16, 16 | as above | as above | +7.68, 197.78 | 259 | 547 |
+| slow_cold, nominal | 22, 10 | -8.93, 183.63 | -1.06, 200.02 | +5.28, 194.24 | 270 | 729 |
+
+Every session here took a second solve as well. The slow_cold session at 10 ns finished with the
+50 us start, where the one at 5 ns had stopped; a count of finished runs is still to be made.
+
+Not run: fast_hot, the ten CI samples, the extracted generator, the 1.3 V session with the 50 us
 start, and a count of finished runs at the 10 ns step.
