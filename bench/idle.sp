@@ -24,7 +24,7 @@ xdut vdd_bias vdd_ftrim vdd_otrim vdd_carrier vdd_schmitt vdd_input vdd_pwm vdd_
 + en ibias inp inn ftrim4 ftrim3 ftrim2 ftrim1 ftrim0
 + otrim5 otrim4 otrim3 otrim2 otrim1 otrim0 outp outn tokdrive_blocks
 
-.tran 20n 170u 0 10n
+.tran 20n 170u 0 5n
 
 .control
 set num_threads=1

@@ -29,7 +29,7 @@ save v(outp) v(xdut.xblocks.pwm) v(outn) v(rxp) v(rxn) v(vdd) v(bat) i(vsup) i(l
 * high. Read as the outputs' drive with that loss fitted as a series resistance over the same periods,
 * it came out high by about as much (first tones at 411.6 and 388.4 uW at typical). The first tone
 * takes the geometric mean of the two, and the corrected tone covers what remains.
-tran 20n 100u 0 10n
+tran 20n 100u 0 5n
 if time[length(time)-1] < 99.9u
   echo "power: the DC run stopped early"
   quit
@@ -75,7 +75,7 @@ set first_amplitude = "$&amplitude"
 alterparam slope=0
 alterparam tone=$amplitude
 reset
-tran 20n 525u 0 10n
+tran 20n 525u 0 5n
 if time[length(time)-1] < 524.9u
   echo "power: the first tone stopped early"
   quit
@@ -98,7 +98,7 @@ if miss > 0.01
   set amplitude = "$&amplitude"
   alterparam tone=$amplitude
   reset
-  tran 20n 525u 0 10n
+  tran 20n 525u 0 5n
   if time[length(time)-1] < 524.9u
     echo "power: the corrected tone stopped early"
     quit

@@ -15,7 +15,7 @@ vinn sn 0 sin(0.6 {-tone/2} 1k 60u)
 rinp sp inp 1k
 rinn sn inn 1k
 
-.tran 20n 240u 0 10n
+.tran 20n 240u 0 5n
 
 .control
 set num_threads=1

@@ -19,6 +19,8 @@ def run(root, bench, name, start, end, log="run.log", text="duty_slope = 0.9\n")
 def test_known_wall_and_rate(tmp_path):
     run(tmp_path, "transfer", "typical", 1000, 1300, text="simulated_us = 150\n")
     run(tmp_path, "transfer", "fast_hot", 1000, 1600, text="simulated_us = 150\n")
+    post = tmp_path / "spec" / "transfer" / "fast_hot" / "post.log.cmd"
+    post.write_text("python3 -m tokdrive.startup\n")
     rows = cost.table(tmp_path)
     assert sorted(wall for _, _, wall, _ in rows) == [300, 600]
     text = cost.summary(rows)

@@ -319,7 +319,13 @@ def test_the_held_run_at_a_corner_starts_again_there():
     figures = trim.trim_part(tester, 1.3, 70.0)
     assert len(spice.trans) == 2
     restart = next(batch for batch in spice.sent[1:] if "reset" in batch and "alterparam vdd=1.3" in batch)
-    assert restart == ["alterparam vdd=1.3", "alterparam fcode=16", "alterparam ocode=42", "reset", "option temp=70.0"]
+    # The part powers up at the default codes and takes (16, -10) as steps before en rises
+    assert restart == ["alterparam vdd=1.3", "alterparam fcode=16", "alterparam ocode=0", "reset", "option temp=70.0"]
+    after = spice.sent[spice.sent.index(restart) + 1]
+    steps = [command for command in after if command.startswith("alter @")]
+    assert [command.split("[")[0] for command in steps] == ["alter @vo1", "alter @vo3", "alter @vo5"]
+    assert all(command.endswith(" 1.3 ]") for command in steps)
+    assert float(steps[0].split()[6]) < 2e-6
     assert figures["carrier_khz"] == pytest.approx(216.0)
     assert figures["carrier_test_khz"] == pytest.approx(200.0)
     assert spice.found["r4_first"] > trim.HELD_SETTLED

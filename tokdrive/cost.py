@@ -26,7 +26,9 @@ def run_cost(command):
 
 
 def table(build):
-    commands = sorted(Path(build).glob("**/spec/*/*/*.log.cmd"))
+    """Every simulation run; a post script's log (post.log) belongs to the run before it."""
+    commands = sorted(command for command in Path(build).glob("**/spec/*/*/*.log.cmd")
+                      if command.name != "post.log.cmd")
     if not commands:
         raise CostError(f"no bench run under {build}")
     return [run_cost(command) for command in commands]

@@ -26,7 +26,7 @@ VERIFY_MARGIN = 0.95  # the trimmed carrier may miss its target by a step and a 
 PWM = "v(xdut.xblocks.pwm)"  # periods are counted here: in the dead time the filter's current can
 # lift an output past any level and back, which would count one edge twice
 STEP = "20n"
-MAX_STEP = "10n"  # a flip that falls inside one step can stop Newton; the sequence then reruns at RETRY_STEP
+MAX_STEP = "5n"  # a flip that falls inside one step can stop Newton; the sequence then reruns at RETRY_STEP
 RETRY_STEP = "2n"  # one more try of the sequence after 'timestep too small'
 END = 1e-3  # the transient's own end, never reached: the tester stops it at each reading
 EDGE = 10e-9  # rise and fall time of a code pin
@@ -182,7 +182,11 @@ class Tester:
             edge, period = self.last
             start = edge - period / 4
         else:
-            self.power_up(vdd, temp, *self.codes)
+            # The part powers up at the default codes and takes the trimmed ones while en is still
+            # low, because on ff silicon the disabled operating point fails at some codes.
+            codes = self.codes
+            self.power_up(vdd, temp, *DEFAULT)
+            self.step(*codes)
             start = HELD_SETTLED
         return self.read(start, HELD_PERIODS, khz * HELD_DRIFT)
 
@@ -317,7 +321,7 @@ def main():
     try:
         tester = Tester(session)
         figures = trim_part(tester, vdd, temp)
-        session.send([f"echo simulated {(tester.simulated + tester.time) * 1e6:.1f} us"])
+        figures["simulated_us"] = (tester.simulated + tester.time) * 1e6
     except (SpiceError, KeyError, ValueError) as error:
         print(f"trim: the sequence stopped: {error!r}; see {folder / 'trim.log'}", file=sys.stderr)
         return 1

@@ -459,8 +459,17 @@ Most points sit at the comparator, latch and bridge edges, so the limit above 10
 trtol=10 read a slope of 0.92831 and 201.82 kHz on the whole transfer deck, 0.0024 and 0.2 % from
 the 10 ns run, which is more than we allow a cost change to move, so it was not kept. A larger
 chgtol was not kept either, because the 1e-17 of the kept settings is what removed most Newton
-rejections on this circuit. Every bench and the trim session now run at 10 ns, with gear, reltol 1e-3
-and chgtol 1e-17; `make robustness` counts the runs that finish.
+rejections on this circuit.
+
+`make robustness` at 10 ns (transfer and startup at three corners, the nominal part and two samples,
+carrier codes 8 and 24, extracted generator of 96 MOS, 8 runs in parallel) finished 29 of 36 runs.
+Four stopped with 'timestep too small', all at slow_cold (transfer at 51.7 and 62.5 us, startup at
+95.8 and 113.5 us). One transfer run at typical, code 8, ran out of its window, because the
+windows were sized for 165 kHz and code 8 on that sample runs slower. Two startup runs at fast_hot,
+code 24, had not finished when the count was taken. A nominal power run at slow_cold (schematic)
+also stopped at 24.2 us, and the new check ended it there. The limit therefore went back to 5 ns in
+every deck and the trim session, and the transfer windows now hold 6.2 periods of 150 kHz
+(156 us).
 
 ## Power bench first tone
 
