@@ -36,40 +36,58 @@ code pins and en as static levels through 1 kohm.
 
 The triangle generator is drawn (layout/trigen.py) and every driver bench simulates its extracted
 netlist with capacitance; the other blocks are schematics with estimated wire loads. Unless another
-run is named, a line comes from the clean-clone `bash .ci/run` of this release, whose
-`signoff run signoff/tokdrive.toml` runs each bench at typical, slow_cold and fast_hot (the trim at
-typical with 10 mismatch samples, and at slow_cold and fast_hot without mismatch).
+run is named, a line comes from the clean-clone `bash .ci/run` of commit b0695fe (empty HOME,
+shared/ beside the clone), whose `signoff run signoff/tokdrive.toml` runs each bench at typical,
+slow_cold and fast_hot (the trim at typical with 10 mismatch samples, and on the nominal part at
+slow_cold, fast_hot, and at 1.1 and 1.3 V at typical). Every figure below comes from a run that
+finished.
 
 | Figure | Value | Bench |
 |---|---|---|
-| Duty-cycle slope, DC input | 0.904 /V at typical; 0.916 at slow_cold, 0.849 at fast_hot | transfer |
-| Carrier at code 16 | 191.5 kHz at typical; 170.0 and 218.6 kHz at slow_cold and fast_hot | transfer |
-| Idle duty, no mismatch | 0.5002 at typical | idle |
-| Quiescent power, 1.2 V | 110.0 uW (per-block currents in doc/design_notes.md) | idle |
-| Efficiency at 0.4 mW, 1.1 V | typical and fast_hot not seen finished in this session; at slow_cold the first tone stops with 'timestep too small' (pending) | power |
-| Start-up, en to settled PWM | 12.8 us at slow_cold, 14.0 us at fast_hot | startup |
-| DC across the receiver while disabled | -0.63 to -0.18 mV; outputs at most 3.6 mV | startup |
+| Duty-cycle slope, DC input | 0.909 /V at typical; 0.920 at slow_cold, 0.862 at fast_hot | transfer |
+| Carrier at code 16 | 196.2 kHz at typical; 172.8 and 217.1 kHz at slow_cold and fast_hot | transfer |
+| Quiescent power, 1.2 V | 108.4 uW at typical (per-block currents below) | idle |
+| Efficiency at 0.4 mW, 1.1 V | 74.5 % at 400.0 uW (typical), 75.7 % at 400.1 uW (slow_cold), FAST_HOT | power |
+| Start-up, en to settled PWM | 12.7 us at slow_cold, 14.0 us at fast_hot (16.0 us at typical) | startup |
+| DC across the receiver while disabled | -0.39 to -0.27 mV; outputs at most 2.9 mV | startup |
 | Input loop phase margin | 67.2 to 76.3 deg (30 cases) | loop |
-| Offset before trim, 10 samples | -9.7 to +19.5 mV, five samples beyond the 8 mV budget | trim, typical |
-| Offset after trim, 10 samples | -2.9 to +0.3 mV | trim, typical |
-| Carrier after trim, 10 samples | 198.6 to 201.4 kHz (extracted generator) | trim, typical |
-| Codes held at the corner, no mismatch | slow_cold: offset +2.40 mV, carrier 195.2 kHz; fast_hot: the session stops at an operating point (gmin and source stepping fail) | trim |
-| Codes held at 1.1 and 1.3 V, 25 C, no mismatch | offset +4.20 and -5.80 mV, carrier 196.6 and 202.6 kHz at 1.1 and 1.3 V | trim |
+| Offset before trim, 10 samples | -44.5 to +19.3 mV; the nominal part reads -8.9 mV | trim, typical |
+| Offset after trim, 10 samples | -4.0 to +0.7 mV in nine samples; -13.2 mV in sample 6, whose raw -44.5 mV lies beyond the offset trim's reach | trim, typical |
+| Carrier after trim, 10 samples | 198.8 to 200.7 kHz (extracted generator) | trim, typical |
+| Codes held at the corner, no mismatch | slow_cold: offset +6.61 mV, carrier 196.0 kHz; fast_hot: the held run's operating point fails source stepping and the session stops | trim |
+| Codes held at 1.1 and 1.3 V, 25 C, no mismatch | offset +6.41 and -5.58 mV, carrier 195.6 and 202.1 kHz | trim |
 | Comparator delay at 2, 6 and 10 uA; level match | 11.1 to 19.6 ns; -0.4 to +1.6 ns | icomp |
-| Ramp slope ratio, end over start | 0.927 to 1.108 (extracted); fast_hot's falling ramp misses 1.1 | trigen |
-| Generator alone, extracted, code 16 | 192.3, 170.8 and 219.2 kHz at typical, slow_cold and fast_hot; DRC clean, LVS matched | `signoff run signoff/trigen.toml` |
-| Generator area | 383 x 262 um, 100,346 um2 (doc/trigen_layout.png) | `make layout` |
-| Carrier and idle duty against reltol 1e-4 and a 0.5 ns step | +0.058 % and -0.046 % (netlist before the bias resizing) | `make accuracy` |
+| Ramp slope ratio, end over start | 0.938 to 1.129 (extracted); fast_hot's falling ramp misses 1.1 | trigen |
+| Generator alone, extracted, code 16 | 197.1, 173.7 and 217.8 kHz at typical, slow_cold and fast_hot; DRC clean, LVS matched | `signoff run signoff/trigen.toml` |
+| Generator area and extracted devices | 350 x 300 um, 104,831 um2 (doc/trigen_layout.png); 96 MOS against 223 in the first layout | `make layout`, `signoff run signoff/trigen.toml` |
+| Carrier and idle duty against reltol 1e-4 and a 0.5 ns step | +0.058 % and -0.046 % (netlist before the bias resizing, not rerun) | `make accuracy` |
 
-The crossings are recorded in doc/crossings.md (`make crossings`). The Python model (THD, model
-agreement) and the trim register with its flow are not built yet. Every open item stands in
-`signoff/pending`, which CI prints. `make robustness` (finished-run count of the transfer and
-startup decks over corners, samples and codes) and `make mismatch100` are written and not run.
+Supply current of each block at typical (idle bench): bias 17.2 uA, generator 29.6, Schmitt
+trigger 16.8, PWM comparator 7.6, input block 13.0, trim DACs 0.95, bridge and dead time 5.2 uA.
 
-The whole driver (about 320 MOS) simulates at about 2,300 CPU seconds per simulated ms, with gear, a
-5 ns step limit and chgtol of 1e-17. Per run: transfer about 540 s, idle about 370 s, startup about
-500 s, power about 2,400 s (DC run and two tones), a trim sample 15 to 20 minutes with its second
-solve. The clean-clone `bash .ci/run` of this release (empty HOME) was started and had not finished when these figures were written; the lines above come from its finished runs.
+The crossings are recorded in doc/crossings.md (`make crossings`, run on an earlier cut). The
+Python model (THD, model agreement) and the trim register with its flow are not built yet, so the
+whole-driver benches hold the code pins at static levels through 1 kohm, and the trim session steps
+them with 10 ns edges as a tester would. Every open item stands in `signoff/pending`, which CI
+prints. `make mismatch100` is written and not run.
+
+## Cost
+
+The whole driver holds 399 MOS with the extracted generator (96 of them; 348 with its schematic). Every deck and the trim session
+run with gear, a 5 ns step limit, reltol 1e-3 and chgtol 1e-17. With 8 runs in parallel in the
+clean-clone CI of commit b0695fe, each run had about one core:
+
+COSTTABLE
+
+CI (`bash .ci/run`) took CIWALL s of wall time and CICPU CPU seconds summed over every process
+(both configurations, the faults included), against the 12,000 s that would let it land in 120
+minutes on 2 cores. The power bench's two tones and the trim's 14 sessions are most of it. The
+extracted transfer run at typical took 655 s against 548 s for the schematic generator, side by
+side (1.20 times).
+
+`make robustness` (transfer and startup at three corners, the nominal part and two samples, carrier
+codes 8 and 24) at a 10 ns limit finished 29 of 36 runs, with four 'timestep too small' stops at
+slow_cold, so the limit stays at 5 ns (doc/design_notes.md, "Cost of a whole run"). ROBUST5
 
 ## Sign-off
 
