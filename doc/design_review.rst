@@ -172,11 +172,13 @@ a test or run in this repository.
        took 39 of its 40 minutes. The drawn generator extracted to 223 MOS against 45 in its
        schematic.
      - CI lands only on a quiet machine
-     - Wide fingers and dummy poly in the generator's layout (96 extracted MOS). Benches read 5
-       periods a step, the startup bench drops en 80 us into its tone, and the power bench's first
-       tone is sized so that it lands without the correction tone where it can. Every run has a
-       10 ns step limit. The trim steps its codes on the running part. Each whole-driver bench sets
-       ``minutes`` from a run with 8 or more others beside it.
+     - Partly fixed. Wide fingers and dummy poly in the generator's layout (96 extracted MOS; the
+       extracted transfer run takes 1.20 times the schematic's). Benches read 5 periods a step, the
+       startup bench drops en 80 us into its tone, and the trim steps its codes on the running part
+       (a typical sample 206 us instead of about 390 us). The step limit stays at 5 ns, because at
+       10 ns ``make robustness`` finished 29 of 36 runs. The clean-clone CI still takes 4,601 s and
+       about 30,000 CPU seconds, most of it the power bench's two tones at each corner and the
+       trim's 14 sessions, against the 12,000 s that a 2-core machine allows.
      - CI prints its summed CPU time and each bench's wall time (tokdrive/cost.py); README cost
        table; ``make robustness`` record in doc/robustness.md
    * - R22

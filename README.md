@@ -20,7 +20,8 @@ mismatch.
 
 Each block is one hand-written SPICE subcircuit in `ip/`, on sg13_lv MOS, rppd and cap_cmim, with
 junction areas and estimated wire loads. `ip/tokdrive.sp` is the top level. The benches drive the
-code pins and en as static levels through 1 kohm.
+code pins and en as static levels through 1 kohm, and the trim session steps the code pins with
+10 ns edges while the part runs, as a tester would.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -47,7 +48,7 @@ finished.
 | Duty-cycle slope, DC input | 0.909 /V at typical; 0.920 at slow_cold, 0.862 at fast_hot | transfer |
 | Carrier at code 16 | 196.2 kHz at typical; 172.8 and 217.1 kHz at slow_cold and fast_hot | transfer |
 | Quiescent power, 1.2 V | 108.4 uW at typical (per-block currents below) | idle |
-| Efficiency at 0.4 mW, 1.1 V | 74.5 % at 400.0 uW (typical), 75.7 % at 400.1 uW (slow_cold), FAST_HOT | power |
+| Efficiency at 0.4 mW, 1.1 V | 74.5 % at 400.0 uW (typical), 75.7 % at 400.1 uW (slow_cold), 72.6 % at 400.3 uW (fast_hot); each needed its correction tone | power |
 | Start-up, en to settled PWM | 12.7 us at slow_cold, 14.0 us at fast_hot (16.0 us at typical) | startup |
 | DC across the receiver while disabled | -0.39 to -0.27 mV; outputs at most 2.9 mV | startup |
 | Input loop phase margin | 67.2 to 76.3 deg (30 cases) | loop |
@@ -77,13 +78,30 @@ The whole driver holds 399 MOS with the extracted generator (96 of them; 348 wit
 run with gear, a 5 ns step limit, reltol 1e-3 and chgtol 1e-17. With 8 runs in parallel in the
 clean-clone CI of commit b0695fe, each run had about one core:
 
-COSTTABLE
+| Bench | Runs | Median wall s | Longest wall s | Simulated us | Wall s per simulated ms |
+|---|---|---|---|---|---|
+| disabled | 3 | 58 | 108 | - | - |
+| icomp | 6 | 32 | 38 | - | - |
+| idle | 1 | 607 | 607 | 170 | 3568 |
+| loop | 3 | 5 | 6 | - | - |
+| power | 3 | 4355 | 4553 | 1150 | 3808 |
+| startup | 3 | 633 | 633 | 240 | 2628 |
+| transfer | 3 | 597 | 649 | 156 | 3900 |
+| trigen | 3 | 169 | 179 | - | - |
+| trim | 14 | 758 | 1560 | 206 | 3958 |
 
-CI (`bash .ci/run`) took CIWALL s of wall time and CICPU CPU seconds summed over every process
-(both configurations, the faults included), against the 12,000 s that would let it land in 120
-minutes on 2 cores. The power bench's two tones and the trim's 14 sessions are most of it. The
-extracted transfer run at typical took 655 s against 548 s for the schematic generator, side by
-side (1.20 times).
+39 runs, 29525 wall seconds summed.
+
+CI (`bash .ci/run`) took 4,601 s of wall time. Its 39 simulation runs (the faults included; the
+generator's own configuration did not run, because the driver's verdict stopped `make signoff`)
+summed 29,525 s of wall time at about one core each, so CI used roughly 30,000 CPU seconds, against
+the 12,000 s that would let it land in 120 minutes on a 2-core machine. That run's own CPU line read
+0 s, because bash's `times` ran in a pipeline's subshell; `.ci/run` now reads it from a file. The
+power bench's two tones at each corner (three runs of about 4,400 s) and the trim's 14 sessions are
+82 % of the time, and the power runs set CI's wall time. The power bench's `minutes` (110) is
+therefore less than twice its loaded time, because twice would pass CI's own limit; every other
+whole-driver bench sets at least twice its loaded time. The extracted transfer run at typical took
+655 s against 548 s for the schematic generator, side by side (the 142 us deck at a 10 ns limit, runs of this release's development, 1.20 times).
 
 `make robustness` (transfer and startup at three corners, the nominal part and two samples, carrier
 codes 8 and 24) at a 10 ns limit finished 29 of 36 runs, with four 'timestep too small' stops at
@@ -99,11 +117,14 @@ failed is on the pending list.
 
 ## Commands
 
-The main job, the whole driver at typical with its duty slope, idle power and efficiency:
+The main job, the whole driver at typical with its duty slope, idle power and efficiency. Its three
+benches run side by side, so it takes as long as the power bench (43 to 76 minutes in the runs of
+this release, with other simulations beside it):
 
     make sim
 
 The tests, which install what they use, run pytest and `signoff run` on every configuration in
-`signoff/`, and print the pending list:
+`signoff/`, print the pending list, and print CI's wall time, its summed CPU time and each bench's
+wall time:
 
     bash .ci/run

@@ -596,3 +596,29 @@ Every session here took a second solve as well. The slow_cold session at 10 ns f
 
 Not run: fast_hot, the ten CI samples, the extracted generator, the 1.3 V session with the 50 us
 start, and a count of finished runs at the 10 ns step.
+
+## Clean-clone CI of this cut
+
+The clean-clone `bash .ci/run` of commit b0695fe (empty HOME, shared/ beside the clone) took
+4,601 s of wall time. The driver's configuration ended SIGNOFF FAIL on one row that was not in the
+pending list, so `make signoff` stopped before the generator's own configuration.
+
+- offset_trimmed: sample 6 read -44.5 mV raw and -13.2 mV after trim, with otrim at +31, the end of
+  its range. The other nine samples read -4.0 to +0.7 mV, and the raw offsets spread from -44.5 to
+  +19.3 mV against -9.7 to +19.5 mV in the CI of the corners cut. The lean layout extracts the
+  generator's devices in another order and number, so each sample draws its mismatch differently,
+  and the nominal part's raw offset moved to -8.9 mV (the transfer bench's idle duty of outp reads
+  0.4941 with the lean layout against 0.4912 on the schematic generator). A raw offset within the
+  8 mV budget would cure it, and imid is not yet retuned for the lean layout. The row stands in
+  signoff/pending with this reason.
+- The power bench's first tone, sized from the geometric mean of the two DC slopes, landed at
+  411.2, 417.5 and 422.3 uW at typical, slow_cold and fast_hot (extracted generator), so the
+  correction tone ran at every corner and the three runs took 4,153 to 4,553 s each. The corrected
+  tones read 74.5 % at 400.0 uW, 75.7 % at 400.1 uW and 72.6 % at 400.3 uW. The slow_cold run
+  finished at 5 ns, so the efficiency rows are met at every corner in this run.
+- The trim at fast_hot stopped in its held run. Powered up at 70 C and 1.3 V with the default
+  codes (16, 0), the operating point failed gmin and source stepping, ngspice's transient operating
+  point finished, and the session took the failed source stepping as an error. Starting the held
+  run at the default codes therefore did not cure R23 at that corner.
+- .ci/run printed 0 s for its CPU sum, because `times` ran inside a pipeline, whose subshell has
+  no children. It now writes `times` to a file first.
