@@ -594,8 +594,12 @@ at 10 ns (the commit that sets it, schematic):
 Every session here took a second solve as well. The slow_cold session at 10 ns finished with the
 50 us start, where the one at 5 ns had stopped; a count of finished runs is still to be made.
 
-Not run: fast_hot, the ten CI samples, the extracted generator, the 1.3 V session with the 50 us
-start, and a count of finished runs at the 10 ns step.
+Not run here: fast_hot, the ten CI samples, the extracted generator, the 1.3 V session with the
+50 us start, and a count of finished runs at the 10 ns step. The robustness count of the transfer
+and startup decks at 10 ns (doc/robustness.md) then set every deck and the trim back to 5 ns, and
+the clean-clone CI of commit b0695fe ran the trim there: every typical sample finished, one of them
+after its rerun at 2 ns, and the fast_hot session stopped at its held run's operating point (see
+"Clean-clone CI of this cut").
 
 ## Clean-clone CI of this cut
 
