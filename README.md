@@ -105,7 +105,9 @@ whole-driver bench sets at least twice its loaded time. The extracted transfer r
 
 `make robustness` (transfer and startup at three corners, the nominal part and two samples, carrier
 codes 8 and 24) at a 10 ns limit finished 29 of 36 runs, with four 'timestep too small' stops at
-slow_cold, so the limit stays at 5 ns (doc/design_notes.md, "Cost of a whole run"). ROBUST5
+slow_cold, so the limit stays at 5 ns (doc/design_notes.md, "Cost of a whole run"). At 5 ns the count was stopped
+early with 7 of 8 completed runs finished and one transfer window too short for code 8 at slow_cold
+(doc/robustness.md); the full count is still to be made.
 
 ## Sign-off
 

@@ -58,4 +58,21 @@ the windows now hold 6.2 periods of 150 kHz.
 
 ## 5 ns step limit
 
-ROB5
+Run of this release's development, started at the lowest priority beside the clean-clone CI and
+stopped early to leave the cores to that CI, with 8 of 36 runs complete. The other 28 had not reached their end
+when they were stopped, so they count neither way. Of the eight, seven finished:
+
+| Bench | Run | Outcome |
+|---|---|---|
+| transfer | fast_hot_fcode_24.0_sample_1 | finished |
+| transfer | fast_hot_fcode_24.0_sample_2 | finished |
+| transfer | fast_hot_fcode_8.0_sample_1 | finished |
+| transfer | fast_hot_fcode_8.0_sample_2 | finished |
+| transfer | slow_cold_fcode_24.0_sample_1 | finished |
+| transfer | slow_cold_fcode_24.0_sample_2 | finished |
+| transfer | slow_cold_fcode_8.0_sample_2 | finished |
+| transfer | slow_cold_fcode_8.0_sample_1 | ran out of its window (measure stop3 out of interval) |
+
+The carrier at slow_cold, code 8, on that sample is below the 150 kHz that the windows hold, so
+the transfer windows need more room for code 8 at slow_cold. No run stopped with 'timestep too
+small' at 5 ns so far. The full count at 5 ns is still to be made.
