@@ -100,7 +100,9 @@ the 12,000 s that would let it land in 120 minutes on a 2-core machine. That run
 power bench's two tones at each corner (three runs of about 4,400 s) and the trim's 14 sessions are
 82 % of the time, and the power runs set CI's wall time. The power bench's `minutes` (110) is
 therefore less than twice its loaded time, because twice would pass CI's own limit; every other
-whole-driver bench sets at least twice its loaded time. The extracted transfer run at typical took
+whole-driver bench sets at least twice its loaded time. A second clean-clone CI, of commit a3a3c82
+(the same simulations), ended SIGNOFF OPEN for the driver and SIGNOFF PASS for the generator in
+4,454 s, and its own line read 28,018 CPU seconds summed. The extracted transfer run at typical took
 655 s against 548 s for the schematic generator, side by side (the 142 us deck at a 10 ns limit, runs of this release's development, 1.20 times).
 
 `make robustness` (transfer and startup at three corners, the nominal part and two samples, carrier
