@@ -626,3 +626,38 @@ pending list, so `make signoff` stopped before the generator's own configuration
   run at the default codes therefore did not cure R23 at that corner.
 - .ci/run printed 0 s for its CPU sum, because `times` ran inside a pipeline, whose subshell has
   no children. It now writes `times` to a file first.
+
+## Cost, second cut
+
+Per-iteration cost first. A 40 us piece of the idle deck at typical (extracted generator, alone on
+the machine, `rusage all`) took 107 s: 16,096 accepted and 3,581 rejected time points, 54,944
+Newton iterations, 92.8 s of it loading the matrix and 9 s factoring and solving. KLU in place of
+Sparse 1.3 read 104 s, so the solver is not the cost. `perf` on a 10 us piece put 60 % of the time
+in the PSP103 model's evaluation and 16 % in the maths library it calls, so a run costs the number
+of MOS times the number of Newton iterations. Of the accepted points, 7,351 sat at the 5 ns limit
+and 5,806 were shorter than 0.1 ns; those come in bursts of 40 to 110 points at each comparator
+and latch edge and of about 360 at each PWM edge, where the dead-time logic, the gate chains and
+both outputs switch one after another. The same 10 us piece took 21.9 CPU s alone and 23.2 to
+26.5 CPU s with eight copies side by side on this machine the same morning, so eight parallel
+runs need not cost twice as much; the clean-clone CI of a3a3c82 ran beside other simulations.
+
+Changes of this cut, each checked against a run of the old bench on the same netlist (extracted
+generator, `signoff sim`, runs side by side with up to seven others):
+
+- Power bench: the first tone is sized from the outputs' drive with the fitted loss alone (not
+  the geometric mean with the bridge voltage), and the correction tone runs only beyond 1.5 %,
+  which leaves the figure 0.5 % inside the 392 to 408 uW of its row. From the DC readings of the
+  clean-clone CI of a3a3c82 the drive predicts first tones of -1.0, +0.3 and +2.6 % at typical,
+  slow_cold and fast_hot. The new runs read 395.9 uW and 74.38 % at typical, and 401.2 uW and
+  75.71 % at slow_cold, in one tone each (625 us simulated, 27.6 minutes of wall time with eight
+  runs on the machine), against 400.0 uW and 74.52 %, and 400.1 uW and 75.68 %, in two tones
+  (1,150 us). The efficiency moves with the power point, by 0.14 and 0.03 points.
+- Trim: the held reading at the test conditions runs on from the verify over 5 periods instead of
+  10. Sample 1 read 0.475 mV and 200.711 kHz against 0.656 mV and 200.745 kHz, sample 2 -0.132 mV
+  and 198.789 kHz against -0.128 mV and 198.791 kHz (0.18 mV and 0.02 % at most); sample 1 took
+  189.8 us against 214.7 us. At slow_cold the held run, powered up afresh, read 7.24 mV over 5
+  periods against 6.61 mV over 10, because the filter's start-up ring is still in the duties, so
+  that run keeps 10 periods.
+- Transfer bench: the windows hold 6.2 periods of 130 kHz (174 us instead of 156 us), because code
+  8 on a slow mismatch sample at slow_cold ran out of the 150 kHz windows in the robustness count.
+  Typical read a slope of 0.908725 and 196.187 kHz against 0.908716 and 196.175 kHz.
