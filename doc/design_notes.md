@@ -651,7 +651,14 @@ generator, `signoff sim`, runs side by side with up to seven others):
   slow_cold and fast_hot. The new runs read 395.9 uW and 74.38 % at typical, and 401.2 uW and
   75.71 % at slow_cold, in one tone each (625 us simulated, 27.6 minutes of wall time with eight
   runs on the machine), against 400.0 uW and 74.52 %, and 400.1 uW and 75.68 %, in two tones
-  (1,150 us). The efficiency moves with the power point, by 0.14 and 0.03 points.
+  (1,150 us). The efficiency moves with the power point, by 0.14 and 0.03 points. At fast_hot the
+  first tone landed at 410.1 uW, as predicted, so the correction tone still runs there: 72.62 % at
+  400.1 uW against 72.62 % at 400.3 uW before. Per-period readings of a 160 us DC run at typical
+  and fast_hot (scratch decks cut from these runs) show the PWM node's duty flat to 0.0001 within
+  each window after 20 us, and the outputs' drive stepping by about 0.0035 V when the filter
+  current changes sign (the dead time follows the current), at both corners alike. Neither
+  explains why the tone's gain at fast_hot stands 1.3 % above the DC slope while at typical it
+  stands 0.5 below; the fast_hot first tone is not landed yet.
 - Trim: the held reading at the test conditions runs on from the verify over 5 periods instead of
   10. Sample 1 read 0.475 mV and 200.711 kHz against 0.656 mV and 200.745 kHz, sample 2 -0.132 mV
   and 198.789 kHz against -0.128 mV and 198.791 kHz (0.18 mV and 0.02 % at most); sample 1 took
