@@ -58,21 +58,49 @@ the windows now hold 6.2 periods of 150 kHz.
 
 ## 5 ns step limit
 
-Run of this release's development, started at the lowest priority beside the clean-clone CI and
-stopped early to leave the cores to that CI, with 8 of 36 runs complete. The other 28 had not reached their end
-when they were stopped, so they count neither way. Of the eight, seven finished:
+Run of this release's development (commit 9a6a761 for the decks: transfer windows for 130 kHz),
+`signoff sim` with 5 runs in parallel and three power runs beside them, all 36 runs complete:
 
 | Bench | Run | Outcome |
 |---|---|---|
+| transfer | fast_hot_fcode_24.0 | finished |
 | transfer | fast_hot_fcode_24.0_sample_1 | finished |
 | transfer | fast_hot_fcode_24.0_sample_2 | finished |
+| transfer | fast_hot_fcode_8.0 | finished |
 | transfer | fast_hot_fcode_8.0_sample_1 | finished |
 | transfer | fast_hot_fcode_8.0_sample_2 | finished |
+| transfer | slow_cold_fcode_24.0 | finished |
 | transfer | slow_cold_fcode_24.0_sample_1 | finished |
 | transfer | slow_cold_fcode_24.0_sample_2 | finished |
+| transfer | slow_cold_fcode_8.0 | finished |
+| transfer | slow_cold_fcode_8.0_sample_1 | finished |
 | transfer | slow_cold_fcode_8.0_sample_2 | finished |
-| transfer | slow_cold_fcode_8.0_sample_1 | ran out of its window (measure stop3 out of interval) |
+| transfer | typical_fcode_24.0 | finished |
+| transfer | typical_fcode_24.0_sample_1 | finished |
+| transfer | typical_fcode_24.0_sample_2 | finished |
+| transfer | typical_fcode_8.0 | finished |
+| transfer | typical_fcode_8.0_sample_1 | finished |
+| transfer | typical_fcode_8.0_sample_2 | finished |
+| startup | fast_hot_fcode_24.0 | finished |
+| startup | fast_hot_fcode_24.0_sample_1 | finished |
+| startup | fast_hot_fcode_24.0_sample_2 | finished |
+| startup | fast_hot_fcode_8.0 | finished |
+| startup | fast_hot_fcode_8.0_sample_1 | finished |
+| startup | fast_hot_fcode_8.0_sample_2 | finished |
+| startup | slow_cold_fcode_24.0 | finished |
+| startup | slow_cold_fcode_24.0_sample_1 | finished |
+| startup | slow_cold_fcode_24.0_sample_2 | finished |
+| startup | slow_cold_fcode_8.0 | finished |
+| startup | slow_cold_fcode_8.0_sample_1 | finished |
+| startup | slow_cold_fcode_8.0_sample_2 | finished |
+| startup | typical_fcode_24.0 | finished |
+| startup | typical_fcode_24.0_sample_1 | finished |
+| startup | typical_fcode_24.0_sample_2 | finished |
+| startup | typical_fcode_8.0 | finished |
+| startup | typical_fcode_8.0_sample_1 | finished |
+| startup | typical_fcode_8.0_sample_2 | finished |
 
-The carrier at slow_cold, code 8, on that sample is below the 150 kHz that the windows hold, so
-the transfer windows need more room for code 8 at slow_cold. No run stopped with 'timestep too
-small' at 5 ns so far. The full count at 5 ns is still to be made.
+36 of 36 runs finished.
+
+Every run reached its last figure at 5 ns, so 5 ns is the longest limit that finished every run;
+10 ns did not (above).
