@@ -17,8 +17,7 @@ SETTLED = 25e-6  # first reading, after en at 2 us; an earlier start moves the r
 STEP_SETTLED = 5e-6  # from a code step to the start of the next reading
 HELD_SETTLED = 50e-6  # held run at other conditions: the outputs' duties carry the filter's start-up ring
 TESTER_PERIODS = 5
-HELD_PERIODS = 10  # held run powered up afresh at other conditions: 5 read 0.63 mV apart at slow_cold
-RUN_ON_PERIODS = 5  # held reading that runs on from the verify at the test conditions
+HELD_PERIODS = 10
 SLOWEST_KHZ = 165.0  # lowest code-16 carrier that the generator is held to
 HELD_DRIFT = 0.9  # the held carrier may lie this far below the verify reading
 REFINE_MV = 1.0  # verify residue that earns a second solve
@@ -176,19 +175,20 @@ class Tester:
         return self.read(max(self.ready, self.time), TESTER_PERIODS, khz)
 
     def held(self, vdd, temp, khz):
-        """DC that reaches the receiver and the carrier at the corner's supply and temperature, with
-        the codes held. At the test conditions the part runs on from the last reading's final edge
-        and is read over 5 whole periods; elsewhere it starts again at the new conditions, where the
-        filter's start-up ring is still in the outputs' duties, and is read over 10."""
+        """DC that reaches the receiver and the carrier over 10 whole periods at the corner's supply
+        and temperature, with the codes held. At the test conditions the part runs on from the last
+        reading's final edge; elsewhere it starts again at the new conditions."""
         if self.running and (vdd, temp) == (self.vdd, self.temp):
             edge, period = self.last
-            return self.read(edge - period / 4, RUN_ON_PERIODS, khz * HELD_DRIFT)
-        # The part powers up at the default codes and takes the trimmed ones while en is still
-        # low, because on ff silicon the disabled operating point fails at some codes.
-        codes = self.codes
-        self.power_up(vdd, temp, *DEFAULT)
-        self.step(*codes)
-        return self.read(HELD_SETTLED, HELD_PERIODS, khz * HELD_DRIFT)
+            start = edge - period / 4
+        else:
+            # The part powers up at the default codes and takes the trimmed ones while en is still
+            # low, because on ff silicon the disabled operating point fails at some codes.
+            codes = self.codes
+            self.power_up(vdd, temp, *DEFAULT)
+            self.step(*codes)
+            start = HELD_SETTLED
+        return self.read(start, HELD_PERIODS, khz * HELD_DRIFT)
 
     def slow_down(self):
         """The shorter step for a second attempt of the whole sequence."""
