@@ -659,12 +659,13 @@ generator, `signoff sim`, runs side by side with up to seven others):
   current changes sign (the dead time follows the current), at both corners alike. Neither
   explains why the tone's gain at fast_hot stands 1.3 % above the DC slope while at typical it
   stands 0.5 below; the fast_hot first tone is not landed yet.
-- Trim: the held reading at the test conditions runs on from the verify over 5 periods instead of
-  10. Sample 1 read 0.475 mV and 200.711 kHz against 0.656 mV and 200.745 kHz, sample 2 -0.132 mV
-  and 198.789 kHz against -0.128 mV and 198.791 kHz (0.18 mV and 0.02 % at most); sample 1 took
-  189.8 us against 214.7 us. At slow_cold the held run, powered up afresh, read 7.24 mV over 5
-  periods against 6.61 mV over 10, because the filter's start-up ring is still in the duties, so
-  that run keeps 10 periods.
+- Trim, tried and not kept: the held reading at the test conditions read over 5 periods instead
+  of 10. Samples 1 and 2 alone moved by 0.18 and 0.004 mV, but in a clean-clone CI of that change
+  (stopped when this was seen) the ten samples moved by up to 0.32 mV (sample 10: -0.553 against
+  -0.230 mV; sample 4: 0.770 against 0.503 mV), all the same way, and sample 3 went from -3.99 to
+  -4.09 mV, past the row. The offset is still settling in the first periods after the verify, so
+  the held reading keeps 10 periods. At slow_cold the held run powered up afresh read 7.24 mV over
+  5 periods against 6.61 mV over 10, for the same reason.
 - Transfer bench: the windows hold 6.2 periods of 130 kHz (174 us instead of 156 us), because code
   8 on a slow mismatch sample at slow_cold ran out of the 150 kHz windows in the robustness count.
   Typical read a slope of 0.908725 and 196.187 kHz against 0.908716 and 196.175 kHz.
