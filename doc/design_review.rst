@@ -176,11 +176,13 @@ a test or run in this repository.
        extracted transfer run takes 1.20 times the schematic's). Benches read 5 periods a step, the
        startup bench drops en 80 us into its tone, and the trim steps its codes on the running part
        (a typical sample 206 us instead of about 390 us). The step limit stays at 5 ns, because at
-       10 ns ``make robustness`` finished 29 of 36 runs. The clean-clone CI still takes 4,601 s and
-       about 30,000 CPU seconds, most of it the power bench's two tones at each corner and the
-       trim's 14 sessions, against the 12,000 s that a 2-core machine allows.
+       10 ns ``make robustness`` finished 29 of 36 runs and at 5 ns 36 of 36. The power bench sizes
+       its first tone from the outputs' drive with the fitted loss, so typical and slow_cold need
+       one tone (625 us instead of 1,150 us); fast_hot still needs two. A run's cost is the number
+       of MOS times the Newton iterations (60 % of the time in the PSP103 evaluation), so CI's CPU
+       time still stands above the 12,000 s that a 2-core machine allows (README, "Cost").
      - CI prints its summed CPU time and each bench's wall time (tokdrive/cost.py); README cost
-       table; ``make robustness`` record in doc/robustness.md
+       table; ``make robustness`` record in doc/robustness.md; ``power`` bench at three corners
    * - R22
      - At slow_cold the power bench's first tone stopped with 'timestep too small' and the deck
        sized a correction tone from the partial average (1,256 uW).

@@ -37,7 +37,7 @@ code pins and en as static levels through 1 kohm, and the trim session steps the
 
 The triangle generator is drawn (layout/trigen.py) and every driver bench simulates its extracted
 netlist with capacitance; the other blocks are schematics with estimated wire loads. Unless another
-run is named, a line comes from the clean-clone `bash .ci/run` of commit b0695fe (empty HOME,
+run is named, a line comes from the clean-clone `bash .ci/run` of commit c755e19 (empty HOME,
 shared/ beside the clone), whose `signoff run signoff/tokdrive.toml` runs each bench at typical,
 slow_cold and fast_hot (the trim at typical with 10 mismatch samples, and on the nominal part at
 slow_cold, fast_hot, and at 1.1 and 1.3 V at typical). Every figure below comes from a run that
@@ -48,7 +48,7 @@ finished.
 | Duty-cycle slope, DC input | 0.909 /V at typical; 0.920 at slow_cold, 0.862 at fast_hot | transfer |
 | Carrier at code 16 | 196.2 kHz at typical; 172.8 and 217.1 kHz at slow_cold and fast_hot | transfer |
 | Quiescent power, 1.2 V | 108.4 uW at typical (per-block currents below) | idle |
-| Efficiency at 0.4 mW, 1.1 V | 74.5 % at 400.0 uW (typical), 75.7 % at 400.1 uW (slow_cold), 72.6 % at 400.3 uW (fast_hot); each needed its correction tone | power |
+| Efficiency at 0.4 mW, 1.1 V | 74.4 % at 395.9 uW (typical) and 75.7 % at 401.2 uW (slow_cold), each in its first tone; 72.6 % at 400.1 uW (fast_hot), after the correction tone (first tone 410.1 uW) | power |
 | Start-up, en to settled PWM | 12.7 us at slow_cold, 14.0 us at fast_hot (16.0 us at typical) | startup |
 | DC across the receiver while disabled | -0.39 to -0.27 mV; outputs at most 2.9 mV | startup |
 | Input loop phase margin | 67.2 to 76.3 deg (30 cases) | loop |
@@ -75,41 +75,43 @@ prints. `make mismatch100` is written and not run.
 ## Cost
 
 The whole driver holds 399 MOS with the extracted generator (96 of them; 348 with its schematic). Every deck and the trim session
-run with gear, a 5 ns step limit, reltol 1e-3 and chgtol 1e-17. With 8 runs in parallel in the
-clean-clone CI of commit b0695fe, each run had about one core:
+run with gear, a 5 ns step limit, reltol 1e-3 and chgtol 1e-17. About 60 % of a run's time is the
+PSP103 model's evaluation, so a run costs its MOS count times its Newton iterations; about half the
+time points sit in bursts at the comparator, latch and PWM edges (doc/design_notes.md, "Cost,
+second cut"). With 8 runs in parallel in the clean-clone CI of commit c755e19, each run had about
+one core:
 
 | Bench | Runs | Median wall s | Longest wall s | Simulated us | Wall s per simulated ms |
 |---|---|---|---|---|---|
-| disabled | 3 | 58 | 108 | - | - |
-| icomp | 6 | 32 | 38 | - | - |
-| idle | 1 | 607 | 607 | 170 | 3568 |
-| loop | 3 | 5 | 6 | - | - |
-| power | 3 | 4355 | 4553 | 1150 | 3808 |
-| startup | 3 | 633 | 633 | 240 | 2628 |
-| transfer | 3 | 597 | 649 | 156 | 3900 |
-| trigen | 3 | 169 | 179 | - | - |
-| trim | 14 | 758 | 1560 | 206 | 3958 |
+| disabled | 3 | 43 | 98 | - | - |
+| icomp | 6 | 30 | 36 | - | - |
+| idle | 1 | 613 | 613 | 170 | 3608 |
+| loop | 3 | 5 | 5 | - | - |
+| power | 3 | 2087 | 3911 | 625 | 3362 |
+| startup | 3 | 517 | 527 | 240 | 2160 |
+| transfer | 3 | 649 | 712 | 174 | 3813 |
+| trigen | 6 | 152 | 183 | - | - |
+| trim | 14 | 660 | 1380 | 206 | 3383 |
 
-39 runs, 29525 wall seconds summed.
+42 runs (both configurations, the fault included), 23,060 wall seconds summed. The simulated time
+is the median run's; the power bench at fast_hot simulates 1,150 us, because its first tone lands
+2.5 % high and the correction tone runs (the longest power run), while typical and slow_cold land
+in their first tone (625 us).
 
-CI (`bash .ci/run`) took 4,601 s of wall time. Its 39 simulation runs (the faults included; the
-generator's own configuration did not run, because the driver's verdict stopped `make signoff`)
-summed 29,525 s of wall time at about one core each, so CI used roughly 30,000 CPU seconds, against
-the 12,000 s that would let it land in 120 minutes on a 2-core machine. That run's own CPU line read
-0 s, because bash's `times` ran in a pipeline's subshell; `.ci/run` now reads it from a file. The
-power bench's two tones at each corner (three runs of about 4,400 s) and the trim's 14 sessions are
-82 % of the time, and the power runs set CI's wall time. The power bench's `minutes` (110) is
-therefore less than twice its loaded time, because twice would pass CI's own limit; every other
-whole-driver bench sets at least twice its loaded time. A second clean-clone CI, of commit a3a3c82
-(the same simulations), ended SIGNOFF OPEN for the driver and SIGNOFF PASS for the generator in
-4,454 s, and its own line read 28,018 CPU seconds summed. The extracted transfer run at typical took
-655 s against 548 s for the schematic generator, side by side (the 142 us deck at a 10 ns limit, runs of this release's development, 1.20 times).
+CI (`bash .ci/run`) took 4,155 s of wall time and its own line read 23,106 CPU seconds summed,
+against about 28,000 s in the clean-clone CI of commit a3a3c82 and the 12,000 s that would let CI
+land in 120 minutes on a 2-core machine, which this release does not meet (signoff/pending,
+ci_cost). The same 10 us piece of the idle deck took 21.9 CPU s alone and 23 to 26 CPU s with
+eight copies side by side on a quiet machine, while CI's runs cost 2,200 to 3,800 wall s per
+simulated ms against about 2,200 alone. The power bench's `minutes` (110) is less than twice the
+fast_hot run's loaded time (3,911 s), because twice would pass CI's own limit; every other
+whole-driver bench sets at least twice its loaded time. The extracted transfer run at typical took
+655 s against 548 s for the schematic generator, side by side (the 142 us deck at a 10 ns limit,
+runs of this release's development, 1.20 times).
 
 `make robustness` (transfer and startup at three corners, the nominal part and two samples, carrier
-codes 8 and 24) at a 10 ns limit finished 29 of 36 runs, with four 'timestep too small' stops at
-slow_cold, so the limit stays at 5 ns (doc/design_notes.md, "Cost of a whole run"). At 5 ns the count was stopped
-early with 7 of 8 completed runs finished and one transfer window too short for code 8 at slow_cold
-(doc/robustness.md); the full count is still to be made.
+codes 8 and 24) finished 36 of 36 runs at the 5 ns limit, and 29 of 36 at 10 ns, with four
+'timestep too small' stops at slow_cold (doc/robustness.md), so the limit stays at 5 ns.
 
 ## Sign-off
 
@@ -122,8 +124,8 @@ failed is on the pending list.
 ## Commands
 
 The main job, the whole driver at typical with its duty slope, idle power and efficiency. Its three
-benches run side by side, so it takes as long as the power bench (43 to 76 minutes in the runs of
-this release, with other simulations beside it):
+benches run side by side, so it takes as long as the power bench at typical, one tone (28 and 35
+minutes in the runs of this release, with other simulations beside it):
 
     make sim
 
