@@ -669,3 +669,12 @@ generator, `signoff sim`, runs side by side with up to seven others):
 - Transfer bench: the windows hold 6.2 periods of 130 kHz (174 us instead of 156 us), because code
   8 on a slow mismatch sample at slow_cold ran out of the 150 kHz windows in the robustness count.
   Typical read a slope of 0.908725 and 196.187 kHz against 0.908716 and 196.175 kHz.
+
+The clean-clone `bash .ci/run` of commit c755e19 (empty HOME, shared/ beside the clone) ended
+SIGNOFF OPEN for the driver and SIGNOFF PASS for the generator, rc 0, in 4,155 s of wall time and
+23,106 CPU seconds summed (28,018 for commit a3a3c82). Its 42 runs summed 23,060 wall seconds:
+trim 9,527, power 8,070, transfer 1,990, startup 1,555, trigen 932, idle 613, disabled 180, icomp
+177, loop 14. The trim figures are those of the CI of b0695fe to the last digit, the power figures
+those of the runs above. A run cost 2,200 to 3,800 wall seconds per simulated ms in that CI,
+against about 2,200 alone, so the 12,000 s would need about 5 ms of whole-driver simulation in
+all, where CI now simulates about 7.5 ms; the trim alone simulates 3.1 ms in its 14 sessions.
