@@ -677,4 +677,5 @@ trim 9,527, power 8,070, transfer 1,990, startup 1,555, trigen 932, idle 613, di
 177, loop 14. The trim figures are those of the CI of b0695fe to the last digit, the power figures
 those of the runs above. A run cost 2,200 to 3,800 wall seconds per simulated ms in that CI,
 against about 2,200 alone, so the 12,000 s would need about 5 ms of whole-driver simulation in
-all, where CI now simulates about 7.5 ms; the trim alone simulates 3.1 ms in its 14 sessions.
+all, where CI now simulates about 6.6 ms (power 2.4, trim 2.8 in the 13 sessions that finished,
+startup 0.72, transfer 0.52, idle 0.17).
