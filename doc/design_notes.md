@@ -676,6 +676,6 @@ SIGNOFF OPEN for the driver and SIGNOFF PASS for the generator, rc 0, in 4,155 s
 trim 9,527, power 8,070, transfer 1,990, startup 1,555, trigen 932, idle 613, disabled 180, icomp
 177, loop 14. The trim figures are those of the CI of b0695fe to the last digit, the power figures
 those of the runs above. A run cost 2,200 to 3,800 wall seconds per simulated ms in that CI,
-against about 2,200 alone, so the 12,000 s would need about 5 ms of whole-driver simulation in
-all, where CI now simulates about 6.6 ms (power 2.4, trim 2.8 in the 13 sessions that finished,
+against about 2,200 alone. With about 1,300 s for the block benches, the 12,000 s leave room for
+about 4.9 ms of whole-driver simulation at 2,200 s per ms, or 3.1 ms at CI's 3,400, where CI now simulates about 6.6 ms (power 2.4, trim 2.8 in the 13 sessions that finished,
 startup 0.72, transfer 0.52, idle 0.17).
