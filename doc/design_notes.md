@@ -412,6 +412,11 @@ another order (ip/tokdrive.sp straight into a scratch deck) converged directly a
 ff, 25 C and 1.2 V, so the pivot order decides whether the first step survives. The trim session's
 two failing codes were not rerun. The row stands in signoff/pending.
 
+Two option changes were tried on a copy of the disabled deck at fast_hot (release netlist,
+extracted generator): `itl1=500` and `gminfactor=2`. Dynamic gmin stepping still failed at 12 to 13
+of the 16 points, which then needed source stepping, against 13 with the kept settings, so
+neither was kept.
+
 ## Cost of a whole run
 
 With 8 runs in parallel a whole-driver run cost about three times what the same run costs alone, and
