@@ -8,15 +8,16 @@
 .param vdd=1.2 fcode=16 ocode=0 ton=2u toff=1
 
 * INPUT STEPS
-* -0.25 V, 0 and +0.25 V differential about 0.6 V. Each step holds its settling time and 6.2
+* -0.25 V, then +0.25 V differential about 0.6 V. Each step holds its settling time and 6.2
 * periods of 130 kHz, so that 5 whole periods are read inside it at carrier code 8 on a slow
-* mismatch sample at slow_cold as well (150 kHz was too short there).
-vinp sp 0 pwl(0 0.475 64u 0.475 65u 0.6 119u 0.6 120u 0.725)
-vinn sn 0 pwl(0 0.725 64u 0.725 65u 0.6 119u 0.6 120u 0.475)
+* mismatch sample at slow_cold as well (150 kHz was too short there). No reading is taken at zero
+* input: the slope is the chord between the two steps, and the carrier is the same at any DC input.
+vinp sp 0 pwl(0 0.475 64u 0.475 65u 0.725)
+vinn sn 0 pwl(0 0.725 64u 0.725 65u 0.475)
 rinp sp inp 1k
 rinn sn inn 1k
 
-.tran 20n 174u 0 5n
+.tran 20n 119u 0 5n
 
 .control
 set num_threads=1
@@ -34,10 +35,7 @@ meas tran stop1 when v(xdut.xblocks.pwm)=$&half rise=6 td=16u
 meas tran duty_neg avg duty from=$&start1 to=$&stop1
 meas tran start2 when v(xdut.xblocks.pwm)=$&half rise=1 td=71u
 meas tran stop2 when v(xdut.xblocks.pwm)=$&half rise=6 td=71u
-meas tran duty_idle avg duty from=$&start2 to=$&stop2
-meas tran start3 when v(xdut.xblocks.pwm)=$&half rise=1 td=126u
-meas tran stop3 when v(xdut.xblocks.pwm)=$&half rise=6 td=126u
-meas tran duty_pos avg duty from=$&start3 to=$&stop3
+meas tran duty_pos avg duty from=$&start2 to=$&stop2
 let duty_slope = (duty_pos - duty_neg)/0.5
 let carrier_khz = 5/(stop2 - start2)/1000
 echo "duty_slope = $&duty_slope"

@@ -178,7 +178,8 @@ a test or run in this repository.
        (a typical sample 206 us instead of about 390 us). The step limit stays at 5 ns, because at
        10 ns ``make robustness`` finished 29 of 36 runs and at 5 ns 36 of 36. The power bench sizes
        its first tone from the outputs' drive with the fitted loss, so typical and slow_cold need
-       one tone (625 us instead of 1,150 us); fast_hot still needs two. A run's cost is the number
+       one tone (625 us instead of 1,150 us); fast_hot still needs two. The transfer bench reads no
+       zero-input window (119 us), and one nominal trim session gives both supply ends. A run's cost is the number
        of MOS times the Newton iterations (60 % of the time in the PSP103 evaluation), so CI's CPU
        time still stands above the 12,000 s that a 2-core machine allows (README, "Cost").
      - CI prints its summed CPU time and each bench's wall time (tokdrive/cost.py); README cost

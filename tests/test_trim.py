@@ -386,3 +386,55 @@ def test_operating_point_steps_are_not_failures_but_its_end_is():
     assert failures(recovered) == []
     lost = recovered.replace("Note: Source stepping completed", "Warning: source stepping failed")
     assert failures(lost) == ["Warning: source stepping failed"]
+
+
+# SUPPLY ENDS
+
+class SupplyTester(FakeTester):
+    """Away from 1.2 V the offset moves -60 mV a volt and the carrier +30 kHz a volt."""
+
+    def held(self, vdd, temp, khz):
+        self.log.append(("held", vdd, temp))
+        return self.offset() - 0.060 * (vdd - 1.2), self.carrier() + 30.0 * (vdd - 1.2)
+
+
+def test_the_nominal_session_holds_its_codes_at_both_supply_ends_in_order():
+    tester = SupplyTester()
+    figures = trim.sequence(tester, 1.2, 25.0, (1.1, 1.3))
+    assert [entry for entry in tester.log if entry[0] == "held"] == [
+        ("held", 1.2, 25.0), ("held", 1.1, 25.0), ("held", 1.3, 25.0)]
+    assert figures["offset_supply_mv"] == pytest.approx([6.0, -6.0], abs=1e-9)
+    assert figures["carrier_supply_khz"] == pytest.approx([197.0, 203.0])
+    assert figures["offset_mv"] == pytest.approx(0.0, abs=1e-9)
+    # the order of the ends is kept, not sorted
+    tester = SupplyTester()
+    figures = trim.sequence(tester, 1.2, 25.0, (1.3, 1.1))
+    assert figures["offset_supply_mv"] == pytest.approx([-6.0, 6.0], abs=1e-9)
+
+
+def test_only_the_nominal_part_at_the_test_conditions_holds_at_the_supply_ends():
+    assert trim.ends_for("", 1.2, 25.0) == (1.1, 1.3)
+    assert trim.ends_for("3", 1.2, 25.0) == ()
+    assert trim.ends_for("", 1.1, 0.0) == ()
+    assert trim.ends_for("", 1.2, 70.0) == ()
+    assert trim.ends_for("", 1.3, 25.0) == ()
+
+
+def test_report_prints_each_supply_end_under_the_judged_name_and_its_own():
+    figures = {"offset_mv": 0.25, "offset_supply_mv": [6.5, -5.5], "carrier_supply_khz": [195.5, 202.5]}
+    assert trim.report(figures, (1.1, 1.3)).splitlines() == [
+        "offset_mv = 0.25",
+        "offset_supply_mv = 6.5", "offset_at_1v1_mv = 6.5",
+        "offset_supply_mv = -5.5", "offset_at_1v3_mv = -5.5",
+        "carrier_supply_khz = 195.5", "carrier_at_1v1_khz = 195.5",
+        "carrier_supply_khz = 202.5", "carrier_at_1v3_khz = 202.5",
+    ]
+    # a session with no supply ends prints none of their names
+    assert trim.report({"offset_mv": 0.25, "offset_supply_mv": []}, ()) == "offset_mv = 0.25\n"
+
+
+def test_report_refuses_a_count_that_does_not_match_the_ends():
+    with pytest.raises(ValueError):
+        trim.report({"offset_supply_mv": [6.5]}, (1.1, 1.3))
+    with pytest.raises(ValueError):
+        trim.report({"offset_supply_mv": [6.5, 1.0]}, ())

@@ -9,6 +9,7 @@ from .session import Session, SpiceError, values
 
 TEST_VDD = 1.2
 TEST_TEMP = 25.0
+SUPPLY_ENDS = (1.1, 1.3)  # the nominal part trimmed at the test conditions is also held at these, 25 C
 TARGET_KHZ = 200.0
 RECEIVER = 700.0 / (700.0 + 2 * 31.4)  # share of the bridge's DC that reaches the receiver
 DEFAULT = (16, 0)  # (ftrim, signed otrim); the first reading also gives the raw offset
@@ -251,8 +252,10 @@ class Tester:
         return receiver_dc(found[f"{name}_duty"], found[f"{name}_supply"]), periods / (stop - first) / 1e3
 
 
-def sequence(tester, vdd, temp):
-    """The tester steps on one running part, then the held reading. Returns the figures to print."""
+def sequence(tester, vdd, temp, supply_ends=()):
+    """The tester steps on one running part, then the held reading, then a held reading at each of
+    supply_ends at the test temperature. Returns the figures to print; those of the supply ends are
+    lists in their order."""
     tester.power_up(TEST_VDD, TEST_TEMP, *DEFAULT)
     dc_raw, khz_raw = tester.offset_and_carrier()
     # The second point lies on the side that the offset code will take: a positive code raises
@@ -281,6 +284,7 @@ def sequence(tester, vdd, temp):
         dc_test, khz_test = tester.offset_and_carrier(slowest)
 
     dc_held, khz_held = tester.held(vdd, temp, khz_test)
+    ends = [tester.held(end, TEST_TEMP, khz_test) for end in supply_ends]
     return {
         "offset_raw_mv": dc_raw * 1e3,
         "carrier_raw_khz": khz_raw,
@@ -290,20 +294,29 @@ def sequence(tester, vdd, temp):
         "otrim_code": otrim,
         "offset_mv": dc_held * 1e3,
         "carrier_khz": khz_held,
+        "offset_supply_mv": [dc * 1e3 for dc, _ in ends],
+        "carrier_supply_khz": [khz for _, khz in ends],
     }
 
 
-def trim_part(tester, vdd, temp):
+def trim_part(tester, vdd, temp, supply_ends=()):
     """The sequence, run once more from its start at the shorter step if the transient stalls."""
     try:
-        figures = sequence(tester, vdd, temp)
+        figures = sequence(tester, vdd, temp, supply_ends)
     except SpiceError as error:
         if not stalled(error):
             raise
         tester.slow_down()
-        figures = sequence(tester, vdd, temp)
+        figures = sequence(tester, vdd, temp, supply_ends)
     figures["retries"] = tester.retries
     return figures
+
+
+def ends_for(seed, vdd, temp):
+    """The supply ends that a session holds its codes at besides its own corner: one session of the
+    nominal part at the test conditions gives the supply's share of the drift, so the trim at 1.2 V
+    runs once for both ends. A mismatch sample (a seed) or another corner holds none."""
+    return SUPPLY_ENDS if not seed and (vdd, temp) == (TEST_VDD, TEST_TEMP) else ()
 
 
 def main():
@@ -311,25 +324,43 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        seed = os.environ["SIGNOFF_SEED"]
     except (KeyError, ValueError) as error:
         print(f"trim: the signoff environment is incomplete: {error}", file=sys.stderr)
         return 2
+    supply_ends = ends_for(seed, vdd, temp)
     root = Path.cwd()
     path = folder / "trim.sp"
     path.write_text(deck(root, header, netlist))
     session = Session(path, folder / "trim.log")
     try:
         tester = Tester(session)
-        figures = trim_part(tester, vdd, temp)
+        figures = trim_part(tester, vdd, temp, supply_ends)
         figures["simulated_us"] = (tester.simulated + tester.time) * 1e6
     except (SpiceError, KeyError, ValueError) as error:
         print(f"trim: the sequence stopped: {error!r}; see {folder / 'trim.log'}", file=sys.stderr)
         return 1
     finally:
         session.close()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print(report(figures, supply_ends), end="")
     return 0
+
+
+def report(figures, supply_ends):
+    """The figures as 'name = number' lines. Each supply end's figures print under the shared name
+    that its row judges, and once more under a name that carries the supply."""
+    lines = []
+    for name, value in figures.items():
+        if isinstance(value, list):
+            if len(value) != len(supply_ends):
+                raise ValueError(f"{name} holds {len(value)} values for {len(supply_ends)} supply ends")
+            for end, each in zip(supply_ends, value):
+                lines.append(f"{name} = {each:.6g}")
+                label = f"at_{end:.1f}".replace(".", "v")
+                lines.append(f"{name.replace('supply', label)} = {each:.6g}")
+        else:
+            lines.append(f"{name} = {value:.6g}")
+    return "".join(line + "\n" for line in lines)
 
 
 if __name__ == "__main__":

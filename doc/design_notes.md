@@ -684,3 +684,33 @@ those of the runs above. A run cost 2,200 to 3,800 wall seconds per simulated ms
 against about 2,200 alone. With about 1,300 s for the block benches, the 12,000 s leave room for
 about 4.9 ms of whole-driver simulation at 2,200 s per ms, or 3.1 ms at CI's 3,400, where CI now simulates about 6.6 ms (power 2.4, trim 2.8 in the 13 sessions that finished,
 startup 0.72, transfer 0.52, idle 0.17).
+
+## Cost, third cut
+
+Two benches were shortened, each checked against the figures of the clean-clone CI of c755e19 on
+the same netlist (extracted generator):
+
+- Transfer bench: the zero-input window is gone. The input steps from -0.25 V straight to +0.25 V
+  at 64 us and the run ends at 119 us (174 us before). The carrier is read in the +0.25 V window,
+  since a DC input does not move the period. `signoff sim ... transfer` read 0.908882 /V and
+  196.13 kHz at typical (0.908725 and 196.187 before), 0.92035 and 172.75 kHz at slow_cold
+  (0.919892, 172.814), 0.86224 and 217.03 kHz at fast_hot (0.862449, 217.097). The typical run
+  took 456 CPU s alone.
+- Trim: the rows offset_supply and carrier_supply took two sessions of the nominal part at
+  typical, each trimming at 1.2 V before its held reading at 1.1 or 1.3 V. One session now trims
+  once, holds at 1.2 V (running on), then powers up afresh at 1.1 V and at 1.3 V. Both values
+  print under the row's figure name, so the row judges each. The nominal session
+  (`signoff sim ... trim --corner typical --samples 0`) read +6.41461 and -5.58078 mV and 195.569
+  and 202.05 kHz, the same as the two sessions of the CI to the last digit, in 416 us simulated
+  against 263 + 260 us.
+
+Neither cut is enough. With the locked rows as they stand, CI must simulate at least: ten trim
+samples at typical (about 170 us each), the trim held at slow_cold and fast_hot (about 230 us
+each) and the nominal session (416 us), about 2.6 ms; the power bench at three corners (625 us
+each if every first tone lands), 1.9 ms; start-up at three corners, 0.72 ms; transfer, 0.36 ms;
+idle, 0.17 ms; and the model bench's transfer runs, about 0.3 ms. That is about 6.0 ms, against
+the 4.9 ms that 12,000 CPU s allow at 2,200 s per ms alone and 3.1 ms at CI's loaded rate. The
+cost per ms comes from the MOS count times the Newton iterations at the edges (see "Cost, second
+cut"), which only a leaner circuit can change: fewer devices in the dead-time generator and the
+comparators, and fewer iterations at each bridge edge. That is design work for the quiescent cut,
+which redesigns the comparators and the generator's currents, so ci_cost stays open.
