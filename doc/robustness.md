@@ -5,6 +5,10 @@ nominal part and two mismatch samples, at carrier codes 8 and 24 (36 runs, extra
 96 MOS), and counts the runs that reach their last figure. The tables below are the output of
 `python3 -m tokdrive.robustness build/robustness` for each run.
 
+Both records below were made with the three-window transfer deck (-0.25, 0 and +0.25 V, 174 us).
+The deck now steps from -0.25 V straight to +0.25 V and ends at 119 us. The shorter deck finished
+at the three corners on the nominal part, and `make robustness` has not been rerun with it.
+
 ## 10 ns step limit
 
 Run of this release's development with 8 runs in parallel and other simulations beside them. The
