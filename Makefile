@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest layout layout-plot signoff pending accuracy robustness crossings mismatch100 clean
+.PHONY: sim test pytest layout layout-plot logic flow signoff pending accuracy robustness crossings mismatch100 clean
 
 # Main job: the whole driver at the typical corner, its three benches side by side, so it takes as
 # long as the power bench. The power bench takes its 1.1 V from the efficiency row.
@@ -24,6 +24,16 @@ layout:
 # The layout's picture in doc/ (needs a KLayout Python module with klayout.lay)
 layout-plot: layout
 	$(KLAYOUT) -b -rd gds=build/gds/trigen.gds -rd png=doc/trigen_layout.png -r layout/render.py
+
+# The trim register's testbench and reset test in Icarus, in build/logic
+logic:
+	$(PYTHON) -m tokdrive.logic
+
+# The trim register through the stock OpenROAD flow and the kit's DRC, in build/flow (about 3 minutes
+# on 2 cores). FLOW_HOME defaults to /opt/orfs/flow and PYTHON_EXE, which must import klayout.db,
+# to /opt/eda/bin/python3.
+flow:
+	bash flow/run.sh build/flow
 
 # Every configuration, whole; the last line of each run is its verdict
 signoff: layout
