@@ -33,6 +33,66 @@ code pins and en as static levels through 1 kohm, and the trim session steps the
 | otrim[5:0] | input | offset trim, sign (bit 5) and magnitude |
 | outp, outn | output | bridge outputs to the LC filter |
 
+## Trim register
+
+In the product the code pins and en come from `trim_reg` (rtl/trim_reg.sv), which the tester loads
+once at production test. A 12-bit shift chain clocked by tck takes the word serially, and a shadow
+register drives the pins. The shadow changes only on a load strobe, so the analog side never sees
+a code or an enable while it is being shifted.
+
+| Port | Direction | Function |
+|---|---|---|
+| tck | input | tester clock, 5 MHz in the flow's constraints; every flip-flop samples on its rising edge |
+| rst_n | input | reset, active low, asynchronous |
+| tdi | input | serial data |
+| shift | input | high moves tdi into the chain at the rising edge of tck |
+| load | input | high copies the chain into the shadow at the rising edge of tck |
+| tdo | output | last stage of the chain, for a following register |
+| ftrim[4:0] | output | carrier code, 16 after reset |
+| otrim[5:0] | output | offset code, sign (bit 5) and magnitude, 0 after reset |
+| en | output | driver enable, 0 after reset |
+
+- The word is {en, otrim[5:0], ftrim[4:0]}. The tester sends en first and ftrim[0] last, in 12
+  shift cycles, then raises load for one cycle. It drives tdi, shift and load from the falling edge
+  of tck.
+- A strobe in a cycle in which shift is also high copies the chain as it stood before that edge,
+  so the word loaded does not hold that cycle's bit.
+- rst_n sets the chain and the shadow to the reset word at once, without a clock and also in the
+  middle of a shift. It is released asynchronously as well, so it must rise at least the
+  flip-flops' recovery time before a rising edge of tck. The flow times it like the other inputs.
+
+The testbench (bench/trim_reg_tb.sv) checks the register against a model of the serial protocol,
+which keeps the bits received rather than copying the RTL. It runs 20,000 tester cycles from seed 1
+with whole words followed by a strobe, strobes during and between shifts, partial shifts, and
+resets that fall and rise between edges (1 in 150 shift cycles, 1 in 600 others). Each cycle
+compares tdo and the code pins with the model a quarter period after the rising edge, and each
+reset is checked 1 ns after it falls. A code pin that moves outside a strobed edge or a reset is a
+failure, and so is a case that was never exercised. The reset test (bench/trim_reg_reset.sv) starts
+with every input unknown, asserts rst_n and counts unknown output bits at 11 points: in reset with
+the clock unknown and then running, after release with shift and load low, and after a strobe.
+
+`flow/run.sh` takes the RTL through OpenROAD-flow-scripts (platform ihp-sg13g2) with the slow and
+fast Liberty corners, then runs the kit's KLayout DRC deck (main, maximal and antenna rules) on the
+GDS. The deck's density rules are left out, because they hold over the whole SoC after its fill. A
+last OpenSTA run reads the routed database with its extracted parasitics, applies a 5 % derate
+(0.95 early, 1.05 late) and takes the worst setup and hold slack over both corners. The figures
+below come from `signoff sim signoff/tokdrive.toml logic flow -j 2 --out build/logic_check` on
+commit 7c33989.
+
+| Figure | Value | Source |
+|---|---|---|
+| Testbench failures | 0 in 20,000 cycles (517 whole words, 1,354 strobes during shifts, 1,015 between shifts, 125 resets during shifts) | RTL in Icarus 13 |
+| Unknown output bits after reset | 0 in 11 checks | RTL in Icarus 13 |
+| Worst setup slack | 78.03 ns at the slow corner, from load (driven from the tester's falling edge) into the shadow | routed layout, extracted RC |
+| Worst hold slack | 0.189 ns at the fast corner, from one chain stage to the next | routed layout, extracted RC |
+| Router, antenna and DRC violations | 0 | routed layout, kit's DRC deck without density rules |
+| Cells | 79 cells, 1,856 um2 of cells in a die of 110.6 x 110.6 um | routed layout |
+| Cost | 163 CPU s and 2.2 minutes of wall time for both benches, the flow on 2 cores | |
+
+The planted fault (tests/faults/strobe_after_shift.patch) makes a strobe during a shift load the
+word after that cycle's shift. On a patched copy of the same commit, `signoff sim
+signoff/tokdrive.toml logic` read 24,075 failures.
+
 ## Results
 
 The triangle generator is drawn (layout/trigen.py) and every driver bench simulates its extracted
@@ -67,10 +127,10 @@ Supply current of each block at typical (idle bench): bias 17.2 uA, generator 29
 trigger 16.8, PWM comparator 7.6, input block 13.0, trim DACs 0.95, bridge and dead time 5.2 uA.
 
 The crossings are recorded in doc/crossings.md (`make crossings`, run on an earlier cut). The
-Python model (THD, model agreement) and the trim register with its flow are not built yet, so the
-whole-driver benches hold the code pins at static levels through 1 kohm, and the trim session steps
-them with 10 ns edges as a tester would. Every open item stands in `signoff/pending`, which CI
-prints. `make mismatch100` is written and not run.
+Python model (THD, model agreement) is not built yet. The trim register below is RTL only and no
+driver bench includes it, so the whole-driver benches hold the code pins at static levels through
+1 kohm, and the trim session steps them with 10 ns edges as a tester would. Every open item stands
+in `signoff/pending`, which CI prints. `make mismatch100` is written and not run.
 
 ## Cost
 
@@ -128,6 +188,13 @@ benches run side by side, so it takes as long as the power bench at typical, one
 minutes in the runs of this release, with other simulations beside it):
 
     make sim
+
+The trim register's testbench and reset test, and its OpenROAD run with the kit's DRC in
+build/flow. The flow needs OpenROAD-flow-scripts in `FLOW_HOME` (default /opt/orfs/flow) and a
+Python that imports klayout.db in `PYTHON_EXE` (default /opt/eda/bin/python3):
+
+    make logic
+    make flow
 
 The tests, which install what they use, run pytest and `signoff run` on every configuration in
 `signoff/`, print the pending list, and print CI's wall time, its summed CPU time and each bench's

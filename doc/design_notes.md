@@ -684,3 +684,20 @@ those of the runs above. A run cost 2,200 to 3,800 wall seconds per simulated ms
 against about 2,200 alone. With about 1,300 s for the block benches, the 12,000 s leave room for
 about 4.9 ms of whole-driver simulation at 2,200 s per ms, or 3.1 ms at CI's 3,400, where CI now simulates about 6.6 ms (power 2.4, trim 2.8 in the 13 sessions that finished,
 startup 0.72, transfer 0.52, idle 0.17).
+
+## Trim register flow
+
+The first routed trim register (commit 7c33989's RTL and constraints) went through the stock flow's
+`make drc`, which runs the platform's minimal KLayout deck. It reported 15 items, every one a
+density or fill-coverage rule: Activ, GatPoly, Metal1 to Metal5 and both top metals, each marked
+over the whole 110.6 um die. These rules hold over the chip or over 800 um windows, and a block of
+this size cannot meet them on its own.
+
+- The flow's metal fill (`USE_FILL = 1`) cleared the two top metals only. Metal1 to Metal5 stayed
+  below 35 %, and the flow has no Activ or GatPoly fill.
+- Kept: the flow now runs the kit's own DRC runner with the main, maximal and antenna rule sets
+  and its `--no_density` switch, and counts every item of its report. The density rules are left
+  to the SoC's fill. The routed register reads 0 items. A 0.1 um wide Metal2 strip added by hand
+  to a copy of the GDS read one M2.a item, so the deck does check this layout.
+- The runner starts KLayout with one thread for each core of the machine unless `--density_thr`
+  is given, so the flow passes 1.
