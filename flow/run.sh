@@ -20,8 +20,8 @@ done
 
 # STOCK FLOW
 # Every run starts afresh, so a stale database is never timed.
-rm -rf "$work"
 mkdir -p "$work"
+rm -rf "$work"/{logs,objects,reports,results,drc} "$work"/{flow,drc,sta}.log
 make -C "$FLOW_HOME" DESIGN_CONFIG="$TRIM_REG_HOME/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
   finish > "$work/flow.log" 2>&1 || { tail -n 40 "$work/flow.log" >&2; echo "flow: the stock flow failed, see $work/flow.log" >&2; exit 1; }
 

@@ -1,4 +1,3 @@
-# Sign-off timing of the routed register: both Liberty corners, extracted parasitics, 5 % derate
 set results $::env(RESULTS)
 set libraries $::env(PLATFORM_DIR)/lib
 
@@ -11,6 +10,7 @@ read_spef -corner slow $results/6_final.spef
 read_spef -corner fast $results/6_final.spef
 set_propagated_clock [all_clocks]
 
+# 5 % derate
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 set_cmd_units -time ns
