@@ -714,3 +714,20 @@ cost per ms comes from the MOS count times the Newton iterations at the edges (s
 cut"), which only a leaner circuit can change: fewer devices in the dead-time generator and the
 comparators, and fewer iterations at each bridge edge. That is design work for the quiescent cut,
 which redesigns the comparators and the generator's currents, so ci_cost stays open.
+
+## Trim register flow
+
+The first routed trim register (commit 7c33989's RTL and constraints) went through the stock flow's
+`make drc`, which runs the platform's minimal KLayout deck. It reported 15 items, every one a
+density or fill-coverage rule: Activ, GatPoly, Metal1 to Metal5 and both top metals, each marked
+over the whole 110.6 um die. These rules hold over the chip or over 800 um windows, and a block of
+this size cannot meet them on its own.
+
+- The flow's metal fill (`USE_FILL = 1`) cleared the two top metals only. Metal1 to Metal5 stayed
+  below 35 %, and the flow has no Activ or GatPoly fill.
+- Kept: the flow now runs the kit's own DRC runner with the main, maximal and antenna rule sets
+  and its `--no_density` switch, and counts every item of its report. The density rules are left
+  to the SoC's fill. The routed register reads 0 items. A 0.1 um wide Metal2 strip added by hand
+  to a copy of the GDS read one M2.a item, so the deck does check this layout.
+- The runner starts KLayout with one thread for each core of the machine unless `--density_thr`
+  is given, so the flow passes 1.
