@@ -127,7 +127,7 @@ Supply current of each block at typical (idle bench): bias 17.2 uA, generator 29
 trigger 16.8, PWM comparator 7.6, input block 13.0, trim DACs 0.95, bridge and dead time 5.2 uA.
 
 The crossings are recorded in doc/crossings.md (`make crossings`, run on an earlier cut). The
-Python model (THD, model agreement) is not built yet. The trim register below is RTL only and no
+Python model (THD, model agreement) is not built yet. The trim register above is RTL only and no
 driver bench includes it, so the whole-driver benches hold the code pins at static levels through
 1 kohm, and the trim session steps them with 10 ns edges as a tester would. Every open item stands
 in `signoff/pending`, which CI prints. `make mismatch100` is written and not run.

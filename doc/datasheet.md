@@ -1,0 +1,126 @@
+# tokdrive datasheet
+
+tokdrive drives the receiver of a hearing-aid SoC on IHP SG13G2. It is a class-D H-bridge with
+two-level PWM, running straight from a zinc-air cell. The carrier is a current triangle made by a
+translinear loop in weak inversion, compared with the input block's current by a current
+comparator. The idle duty-cycle offset and the carrier frequency are trimmed once at test (25 C,
+1.2 V) through a serial trim register, and the codes are then held.
+
+Figures below come from simulation only. Each names the bench and the run that made it and whether
+it comes from the model, the schematic or the extracted generator layout. Unless a row says
+otherwise, the driver's figures come from the clean-clone CI of the release named in
+"Source of the figures", where the triangle generator is simulated from its extracted layout and
+the other blocks are schematics with estimated wire loads.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | zinc-air cell, 1.1 to 1.3 V |
+| ibias | input | 1 uA PTAT bias current, sunk into the driver |
+| en | input | high runs the driver; low cuts the bias, presets the generator and turns both low sides on |
+| inp, inn | input | differential audio, 0.6 V common mode, +-0.5 V full scale |
+| ftrim[4:0] | input | carrier trim, straight binary, 16 nominal |
+| otrim[5:0] | input | offset trim, sign (bit 5) and magnitude |
+| outp, outn | output | bridge outputs to the LC filter |
+
+In the SoC the code pins and en come from the trim register (rtl/trim_reg.sv), which holds them
+static while the tester shifts new codes.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Cell voltage | 1.1 | 1.2 | 1.3 | V |
+| Temperature | 0 | 25 | 70 | C |
+| Bias current (PTAT, at 25 C) | | 1 | | uA |
+| Input common mode | 0.55 | 0.6 | 0.65 | V |
+| Differential input, full scale | | | 0.5 | V |
+| Receiver | | 700 ohm with 100 nF across it, behind 1 mH and 31.4 ohm per side | | |
+| Cell source | | 5 ohm with 10 uF at the pins | | |
+
+## Corners
+
+| Corner | MOS | Supply | Temperature | Resistors, capacitors |
+|---|---|---|---|---|
+| typical | tt | 1.2 V | 25 C | typical |
+| slow_cold | ss | 1.1 V | 0 C | wcs |
+| fast_hot | ff | 1.3 V | 70 C | bcs |
+
+Efficiency is taken at 1.1 V at every corner.
+
+## Electrical characteristics
+
+| Parameter | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| Duty-cycle slope, DC input (1/V) | 0.9 to 1.1 at typical, 0.75 to 1.25 | 0.909 | 0.920 | 0.862 | transfer, schematic with extracted generator |
+| Carrier at code 16 (kHz) | | 196.1 | 172.8 | 217.0 | transfer |
+| Quiescent power at 1.2 V (uW) | at most 120 | 108.4 | | | idle |
+| Efficiency at 0.4 mW, 1.1 V (%) | at least 70 | 74.4 | 75.7 | 72.6 | power |
+| Receiver power at which efficiency is taken (uW) | 392 to 408 | 395.9 | 401.2 | 400.1 | power |
+| Start-up, en to settled PWM (us) | at most 50 | 16.0 | 12.7 | 14.0 | startup |
+| DC across the receiver while disabled (mV) | -1 to 1 | -0.39 to -0.27 over the corners | | | startup |
+| Input loop phase margin (deg) | at least 60 | 67.2 to 76.3 over 30 cases and the corners | | | loop |
+| Comparator delay (ns) | at most 20 | 11.1 to 19.6 over levels and corners | | | icomp |
+
+## Trim
+
+The tester runs at 25 C and 1.2 V. It reads the idle DC across the receiver (from the outputs'
+duties) and the carrier at the default codes (16, 0) and at a second code pair (24, +-8, on the side
+that the offset code will take), solves each code on the line through the two readings, and reads
+once more at the solved codes. A verify reading more than 1 mV or 2 kHz off earns one more solve.
+tokdrive/trim.py holds the sequence. The trimmed part is then held at the corner's supply and
+temperature.
+
+| Figure | Limit | Result | Source |
+|---|---|---|---|
+| Offset before trim, 10 samples at typical (mV) | reported | -44.5 to +19.3 | trim |
+| Offset after trim, 10 samples (mV) | -4 to 4 | -4.0 to +0.7 in nine samples; -13.2 in one sample whose raw offset lies beyond the trim's reach | trim |
+| Carrier after trim, 10 samples (kHz) | 190 to 210 | 198.8 to 200.7 | trim |
+| Codes held at slow_cold, nominal part | -4 to 4 mV, 190 to 210 kHz | +6.61 mV, 196.0 kHz | trim |
+| Codes held at fast_hot, nominal part | -4 to 4 mV, 190 to 210 kHz | not measured: the held run's operating point fails | trim |
+| Codes held at 1.1 and 1.3 V, 25 C, nominal part | -4 to 4 mV, 190 to 210 kHz | +6.41 and -5.58 mV, 195.6 and 202.1 kHz | trim |
+
+## Trim register
+
+The tester loads the codes through `trim_reg` (rtl/trim_reg.sv), a 12-bit shift chain with a shadow
+register that drives the code pins and en. The pins change only on a load strobe, so the driver
+never sees a half-shifted code.
+
+| Port | Direction | Function |
+|---|---|---|
+| tck | input | tester clock, every flip-flop on its rising edge (5 MHz in the constraints) |
+| rst_n | input | reset, active low, asynchronous |
+| tdi | input | serial data, en first and ftrim[0] last |
+| shift | input | high shifts tdi into the chain |
+| load | input | high copies the chain into the shadow |
+| tdo | output | last stage of the chain |
+| ftrim[4:0], otrim[5:0], en | output | the driver's code pins and enable; 16, 0 and 0 after reset |
+
+| Figure | Limit | Result | Source |
+|---|---|---|---|
+| Testbench failures | 0 | 0 in 20,000 cycles | RTL in Icarus |
+| Unknown outputs after reset | 0 | 0 in 11 checks | RTL in Icarus |
+| Worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 78.03 | routed layout |
+| Worst hold slack (ns) | at least 0 | 0.189 | routed layout |
+| Routing and DRC violations | 0 | 0 (density rules left to the SoC's fill) | routed layout |
+
+## Triangle generator layout
+
+The generator is drawn by layout/trigen.py (350 x 300 um) with common-centroid Ctri units and
+interdigitated mirrors. It is DRC clean and LVS matched, and its extracted netlist (capacitance
+only, 96 MOS) is what the driver's benches simulate.
+
+![Triangle generator layout](trigen_layout.png)
+
+## Known misses
+
+Every unmet figure stands in signoff/pending, which CI prints. The main ones for a user are the
+offset held away from the test conditions (the nominal part drifts by about +6.4 mV at 1.1 V and
+-5.6 mV at 1.3 V), one mismatch sample in ten whose raw offset lies beyond the trim range, the
+quiescent draw against the plan's budget, and the fast_hot held run, which does not start.
+
+## Source of the figures
+
+Clean-clone CI of commit c755e19, except the transfer figures (`signoff sim signoff/tokdrive.toml
+transfer`, commit f84dec4, three corners).
