@@ -6,8 +6,8 @@ nominal part and two mismatch samples, at carrier codes 8 and 24 (36 runs, extra
 `python3 -m tokdrive.robustness build/robustness` for each run.
 
 Both records below were made with the three-window transfer deck (-0.25, 0 and +0.25 V, 174 us).
-The deck now steps from -0.25 V straight to +0.25 V and ends at 119 us. The shorter deck finished
-at the three corners on the nominal part, and `make robustness` has not been rerun with it.
+The deck now steps from -0.25 V straight to +0.25 V and ends at 119 us. The transfer half of
+`make robustness` was rerun with the shorter deck (below); the startup deck did not change.
 
 ## 10 ns step limit
 
@@ -108,3 +108,34 @@ Run of this release's development (commit 9a6a761 for the decks: transfer window
 
 Every run reached its last figure at 5 ns, so 5 ns is the longest limit that finished every run;
 10 ns did not (above).
+
+## 5 ns step limit, two-window transfer deck
+
+`signoff sim signoff/tokdrive.toml transfer --corner typical,slow_cold,fast_hot --samples 2 --at
+fcode=8,24 -j 3`, run of this release's development on commit f84dec4 with other simulations
+beside it (47.6 minutes of wall time, 141 CPU minutes). The table is the transfer part of the
+same count, made by `tokdrive.robustness.outcome` on each run's log.
+
+| Bench | Run | Outcome |
+|---|---|---|
+| transfer | fast_hot_fcode_24.0 | finished |
+| transfer | fast_hot_fcode_24.0_sample_1 | finished |
+| transfer | fast_hot_fcode_24.0_sample_2 | finished |
+| transfer | fast_hot_fcode_8.0 | finished |
+| transfer | fast_hot_fcode_8.0_sample_1 | finished |
+| transfer | fast_hot_fcode_8.0_sample_2 | finished |
+| transfer | slow_cold_fcode_24.0 | finished |
+| transfer | slow_cold_fcode_24.0_sample_1 | finished |
+| transfer | slow_cold_fcode_24.0_sample_2 | finished |
+| transfer | slow_cold_fcode_8.0 | finished |
+| transfer | slow_cold_fcode_8.0_sample_1 | finished |
+| transfer | slow_cold_fcode_8.0_sample_2 | finished |
+| transfer | typical_fcode_24.0 | finished |
+| transfer | typical_fcode_24.0_sample_1 | finished |
+| transfer | typical_fcode_24.0_sample_2 | finished |
+| transfer | typical_fcode_8.0 | finished |
+| transfer | typical_fcode_8.0_sample_1 | finished |
+| transfer | typical_fcode_8.0_sample_2 | finished |
+
+18 of 18 runs finished.
+
