@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest layout layout-plot signoff pending accuracy robustness crossings mismatch100 clean
+.PHONY: sim test pytest layout layout-plot signoff pending accuracy robustness crossings mismatch100 model-records model-plots clean
 
 # Main job: the whole driver at the typical corner, its three benches side by side, so it takes as
 # long as the power bench. The power bench takes its 1.1 V from the efficiency row.
@@ -60,6 +60,21 @@ crossings:
 mismatch100:
 	$(SIGNOFF) sim signoff/tokdrive.toml trim --corner fast_hot --samples 100 -j 8 \
 		--out build/mismatch100 | tee build/mismatch100.log
+
+# Long model records (THD against power and level, duty against DC input, a 32 ms spectrum) at
+# one corner. The model bench runs once for its parameters (its block runs and the transfer run,
+# about 10 CPU minutes) unless its run folder is there; the sweeps then take about 2 CPU minutes.
+MODEL_CORNER ?= typical
+MODEL_RUN := build/model_$(MODEL_CORNER)/spec/model/$(MODEL_CORNER)/driver.json
+$(MODEL_RUN):
+	$(SIGNOFF) sim signoff/tokdrive.toml model --corner $(MODEL_CORNER) -j 1 --out build/model_$(MODEL_CORNER)
+
+model-records: $(MODEL_RUN)
+	$(PYTHON) -m tokdrive.records $(MODEL_RUN) | tee build/model_records_$(MODEL_CORNER).md
+
+# The same with a PNG in doc/; needs matplotlib, which CI does not install
+model-plots: $(MODEL_RUN)
+	$(PYTHON) -m tokdrive.records $(MODEL_RUN) --plots doc > /dev/null
 
 clean:
 	rm -rf build spec
