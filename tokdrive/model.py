@@ -19,6 +19,9 @@ SETTLE_CYCLES = 1  # filter and cell settle well within one cycle of the tone
 THD_CYCLES = 4
 HARMONICS = 10
 GRID = 0.25e-6  # receiver sampling step for the spectrum
+TONE_STEPS = 12
+TONE_WIDEN = 1.03
+TONE_TOLERANCE = 5e-4  # amplitude, so the power lands within 0.1 %
 SLOPE_STEP = 0.25  # differential volts, as the transfer run
 SLOPE_PERIODS = 20
 SEED = 1
@@ -326,15 +329,38 @@ def thd_pct(amplitudes):
 
 def tone(driver, milliwatts, cycles=THD_CYCLES, noisy=True):
     """The input amplitude that puts the given power into the receiver, and the receiver's
-    harmonics there. Two corrections from the power read at a first guess."""
+    harmonics and wave there. The amplitude is bracketed and then bisected, because near clipping
+    the receiver's tone grows unevenly with the input and rescaling can run away."""
     target = math.sqrt(2 * milliwatts * 1e-3 * driver.world.receiver_ohm)
     duty_slope = abs(driver.input.gain) / (driver.ramp.high - driver.ramp.low)
-    amplitude = target / (2 * driver.world.vdd * duty_slope * 0.9)
-    for _ in range(3):
-        amplitudes = harmonics(receiver_wave(driver, amplitude, cycles, noisy=noisy), cycles)
-        amplitude *= target / amplitudes[0]
-    wave = receiver_wave(driver, amplitude, cycles, noisy=noisy)
-    return amplitude, harmonics(wave, cycles), wave
+    results = {}
+
+    def reached(amplitude):
+        wave = receiver_wave(driver, amplitude, cycles, noisy=noisy)
+        results[amplitude] = (harmonics(wave, cycles), wave)
+        return results[amplitude][0][0]
+
+    guess = target / (2 * driver.world.vdd * duty_slope * 0.9)
+    guess *= target / reached(guess)
+    low, high = guess, guess
+    for _ in range(TONE_STEPS):
+        if reached(low) <= target:
+            break
+        low /= TONE_WIDEN
+    for _ in range(TONE_STEPS):
+        if reached(high) >= target:
+            break
+        high *= TONE_WIDEN
+    for _ in range(TONE_STEPS):
+        if abs(results[low][0][0] / target - 1) < TONE_TOLERANCE or results[high][0][0] < target:
+            break
+        middle = 0.5 * (low + high)
+        if reached(middle) < target:
+            low = middle
+        else:
+            high = middle
+    best = min(results, key=lambda amplitude: abs(results[amplitude][0][0] / target - 1))
+    return best, *results[best]
 
 
 def duty(driver, volts, periods=SLOPE_PERIODS, settle=40):
@@ -417,6 +443,7 @@ def main():
         if own_supply:
             amplitude, amplitudes, wave = tone(driver, RECEIVER_MW)
             figures["thd_pct"] = thd_pct(amplitudes)
+            figures["receiver_mw"] = 1e3 * amplitudes[0] ** 2 / 2 / driver.world.receiver_ohm
             figures["tone_mv"] = amplitude * 1e3
             figures["noise_uv"] = noise_uv(wave, THD_CYCLES)
             figures["hd2_pct"] = 100 * amplitudes[1] / amplitudes[0]
@@ -429,6 +456,7 @@ def main():
         if math.isclose(vdd, STRETCH_VDD, abs_tol=1e-6):
             _, amplitudes, _ = tone(driver, STRETCH_MW)
             figures["thd_1mw_pct"] = thd_pct(amplitudes)
+            figures["stretch_mw"] = 1e3 * amplitudes[0] ** 2 / 2 / driver.world.receiver_ohm
     except (SpiceError, ValueError, KeyError, OSError) as error:
         print_figures(figures)
         print(f"model: {error}", file=sys.stderr)
