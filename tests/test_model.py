@@ -186,6 +186,15 @@ def test_world_without_its_receiver_fails(tmp_path):
         blocks.world(tmp_path, 1.2)
 
 
+@pytest.mark.parametrize("side_a, side_b", [(5e-9, 7e-9), (7e-9, 5e-9)])
+def test_dead_time_takes_the_longest(side_a, side_b):
+    bridge = model.Bridge(ron=5.0, rise_start=[1e-9, 1e-9], rise_end=[1e-9 + side_a, 1e-9 + side_b],
+                          fall_start=[1e-9, 1e-9], fall_end=[4e-9, 4e-9])
+    assert blocks.dead_time(bridge) == pytest.approx(7e-9)
+    bridge.fall_end = [1e-9 + 9e-9, 4e-9]
+    assert blocks.dead_time(bridge) == pytest.approx(9e-9)
+
+
 def test_spice_numbers():
     assert blocks.spice_number("10u") == pytest.approx(10e-6)
     assert blocks.spice_number("100meg") == pytest.approx(1e8)

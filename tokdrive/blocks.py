@@ -159,6 +159,12 @@ def noise_groups(text, groups):
     return {group: math.sqrt(value) for group, value in power.items()}
 
 
+def dead_time(bridge):
+    """Longest dead time of either side on either edge."""
+    return max(end - start for ends, starts in ((bridge.rise_end, bridge.rise_start), (bridge.fall_end, bridge.fall_start))
+               for end, start in zip(ends, starts))
+
+
 # RUNS
 
 class Runner:
@@ -377,7 +383,7 @@ class Runner:
             "ramp_ratio_rise": ramp.slope_ratio(True),
             "ramp_ratio_fall": ramp.slope_ratio(False),
             "ron_ohm": bridge.ron,
-            "dead_ns": 1e9 * max(bridge.rise_end[0] - bridge.rise_start[0], bridge.fall_end[0] - bridge.fall_start[0]),
+            "dead_ns": 1e9 * dead_time(bridge),
         })
         return driver, readings
 

@@ -62,13 +62,16 @@ finished.
 | Generator alone, extracted, code 16 | 197.1, 173.7 and 217.8 kHz at typical, slow_cold and fast_hot; DRC clean, LVS matched | `signoff run signoff/trigen.toml` |
 | Generator area and extracted devices | 350 x 300 um, 104,831 um2 (doc/trigen_layout.png); 96 MOS against 223 in the first layout | `make layout`, `signoff run signoff/trigen.toml` |
 | Carrier and idle duty against reltol 1e-4 and a 0.5 ns step | +0.058 % and -0.046 % (netlist before the bias resizing, not rerun) | `make accuracy` |
+| THD at 1 kHz and 0.4 mW (model) | 0.90 % at typical, 0.54 % at slow_cold; 1.11 % at fast_hot, over the specification's 1 % | model, runs of this release's development (doc/model.md) |
+| Model against transistors on duty slope | -0.40 % to +0.02 % over the three corners | model |
+| THD at 1 kHz and 1 mW, 1.3 V (model, stretch) | 1.7 to 6.2 %; the 1 mW tone clips | model |
 
 Supply current of each block at typical (idle bench): bias 17.2 uA, generator 29.6, Schmitt
 trigger 16.8, PWM comparator 7.6, input block 13.0, trim DACs 0.95, bridge and dead time 5.2 uA.
 
 The crossings are recorded in doc/crossings.md (`make crossings`, run on an earlier cut). The
-Python model (THD, model agreement) and the trim register with its flow are not built yet, so the
-whole-driver benches hold the code pins at static levels through 1 kohm, and the trim session steps
+Python model, its block runs and its long records are described in doc/model.md. The trim register
+with its flow is not built yet, so the whole-driver benches hold the code pins at static levels through 1 kohm, and the trim session steps
 them with 10 ns edges as a tester would. Every open item stands in `signoff/pending`, which CI
 prints. `make mismatch100` is written and not run.
 
@@ -128,6 +131,12 @@ benches run side by side, so it takes as long as the power bench at typical, one
 minutes in the runs of this release, with other simulations beside it):
 
     make sim
+
+The model's long records (THD against power and level, duty against DC input, a long spectrum) at
+one corner, from one model bench run (about 12 CPU minutes, reused when its folder is there);
+`make model-plots` draws them as well and needs matplotlib:
+
+    make model-records MODEL_CORNER=typical
 
 The tests, which install what they use, run pytest and `signoff run` on every configuration in
 `signoff/`, print the pending list, and print CI's wall time, its summed CPU time and each bench's

@@ -38,18 +38,18 @@ are used. No number is carried from one run to the next.
 
 | Run | Circuit | Gives | CPU s at typical |
 |---|---|---|---|
-| ramp | bias, carrier DAC at code 16, generator (extracted), Schmitt trigger, PWM comparator on a 6 uA PTAT reference; 48 us, 2 ns step limit, read from 20 us | turning points, ramp times and shapes, core current | 96 |
-| icomp | the icomp bench deck | delays at 2, 6 and 10 uA, both directions | 31 |
+| ramp | bias, carrier DAC at code 16, generator (extracted), Schmitt trigger, PWM comparator on a 6 uA PTAT reference; 48 us, 2 ns step limit, read from 20 us | turning points, ramp times and shapes, core current | 112 |
+| icomp | the icomp bench deck | delays at 2, 6 and 10 uA, both directions | 37 |
 | input | bias, offset DAC at code 0, input block into the PWM comparator; DC sweep, then `.noise` at zero input with the comparator balanced | V-to-I polynomial, noise | 6 |
-| bridge | H-bridge with the cell and receiver, 200 kHz PWM at 50 % | Ron, gate timing | 31 |
-| transfer | the whole driver (transistors) | duty slope for the agreement row | 333 |
+| bridge | H-bridge with the cell and receiver, 200 kHz PWM at 50 % | Ron, gate timing | 35 |
+| transfer | the whole driver (transistors) | duty slope for the agreement row | 353 |
 
 The transfer run steps the input from -0.25 to +0.25 V differential and reads the outp duty over
 five whole periods on the PWM node, each from the same point as the transfer bench (16 us after
 the start, and 6 us after the 1 us input ramp). Its length is set from the generator run's
 carrier, 6.5 periods a reading at 93 % of that carrier, so it simulates about 88 us at typical
-against 174 us for the transfer bench. At typical it read 0.908626 /V against 0.908725 /V for the
-transfer bench (-0.011 %), in 333 against 619 CPU s. It uses gear, the project's options and a
+against 174 us for the transfer bench. At typical it read 0.90863 /V against 0.90873 /V for the
+transfer bench (-0.011 %), in 353 against 619 CPU s (each run beside one other simulation). It uses gear, the project's options and a
 5 ns step limit.
 
 The bench runs again at 1.3 V for the 1 mW row. There it prints `thd_1mw_pct` and leaves out the
@@ -68,31 +68,37 @@ and bias) and referred back through the low-frequency transimpedance.
 We checked that the kit's rppd makes thermal noise in `.noise`: a single 122.6 kohm rppd
 (w=1u l=477u, typical) read 44.9 nV/rtHz against 45.0 nV/rtHz for 4kTR. The bench also fails when
 the input resistors or the comparator show no noise. At the decision, the input resistors give
-0.26 nA rms of the 12.7 nA rms total at typical; the comparator gives 9.5 nA and the input block's
-mirrors most of the rest.
+0.26 nA rms of the 9.0 nA rms total at typical; the comparator gives 6.7 nA and the input block's
+mirrors most of the rest. Over a 4.3 uA/us ramp that is about 2 ns of edge jitter, which puts
+roughly 0.6 mV rms of noise into the audio band at the receiver (see the results).
 
 ## Results
 
-Model bench runs of commit 3525e55 (schematic blocks, extracted generator, transistors for the
-transfer run), each run alone beside one other simulation.
+Model bench runs (schematic blocks, extracted generator, transistors for the transfer run), each
+beside one other simulation: typical with the code of the commit that adds this note, slow_cold
+and fast_hot with commit 3525e55. The 1 mW figures at slow_cold and fast_hot are the final model's
+on the parameters that those runs wrote, because commit 3525e55 searched the tone's amplitude by
+plain rescaling, which ran away near clipping (it printed 3.49 % and 6.97 %). Near clipping the
+tone at the receiver does not grow steadily with the input, since dropped pulses ring the filter
+at 11 kHz, so the 1 mW search can land off 1 mW.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| thd_pct at 0.4 mW, 1 kHz (model) | TYP_THD | 0.544 | 1.112 |
-| HD2, HD3 (%) | TYP_HD | 0.509, 0.145 | 1.105, 0.069 |
-| Input for 0.4 mW (mV, differential peak) | TYP_TONE | 404.3 | 364.4 |
-| model_slope (/V) | TYP_MODEL | 0.9166 | 0.8604 |
-| duty_slope, transfer run (/V, transistors) | TYP_DUTY | 0.9202 | 0.8622 |
-| slope_error_pct | TYP_ERROR | -0.398 | -0.202 |
-| thd_1mw_pct at 1 mW, 1.3 V (stretch) | TYP_1MW | 3.49 | 6.97 |
-| In-band noise and spurs at the receiver (uV rms, estimate) | TYP_NOISE | 561 | 634 |
-| Noise at the decision, comparator and total (nA rms, estimate) | TYP_NA | 4.6, 7.0 | 7.4, 10.0 |
+| thd_pct at 0.4 mW, 1 kHz (model) | 0.903 | 0.544 | 1.112 |
+| HD2, HD3 (%) | 0.885, 0.119 | 0.509, 0.145 | 1.105, 0.069 |
+| Input for 0.4 mW (mV, differential peak) | 374.5 | 404.3 | 364.4 |
+| model_slope (/V) | 0.9071 | 0.9166 | 0.8604 |
+| duty_slope, transfer run (/V, transistors) | 0.9086 | 0.9202 | 0.8622 |
+| slope_error_pct | -0.169 | -0.398 | -0.202 |
+| thd_1mw_pct at 1 mW, 1.3 V (stretch), and the power reached (mW) | 6.20 at 1.06 | 4.33 at 1.11 | 1.71 at 1.00 |
+| In-band noise and spurs at the receiver (uV rms, estimate) | 642 | 561 | 634 |
+| Noise at the decision, comparator and total (nA rms, estimate) | 6.7, 9.0 | 4.6, 7.0 | 7.4, 10.0 |
 | Carrier of the generator run (kHz) | 196.3 | 172.7 | 217.1 |
 | Turning points (uA) | 1.85, 10.51 | 1.68, 9.50 | 2.11, 12.18 |
 | Ramp slope at its end over its start, rising and falling | 1.090, 0.870 | 1.015, 0.898 | 1.110, 0.826 |
 | V-to-I gain (uA/V) and worst departure from a line | -8.01, 0.028 % | -7.32, 0.030 % | -8.80, 0.027 % |
 | Ron (ohm), dead time (ns) | 5.42, 6.1 | 6.69, 8.3 | 4.68, 4.7 |
-| CPU s: ramp, icomp, input, bridge, transfer | TYP_CPU | 110, 34, 13, 35, 411 | 123, 29, 5, 36, 409 |
+| CPU s: ramp, icomp, input, bridge, transfer | 112, 37, 6, 35, 353 | 110, 34, 13, 35, 411 | 123, 29, 5, 36, 409 |
 
 The THD row is missed at fast_hot. Almost all of it is HD2 from the ramp, which at fast_hot slows
 toward the low turning point on both ramps (the bend that the ramp straightness row also misses,
@@ -106,7 +112,11 @@ is not expected to meet 1 %.
 
 `tests/faults/input_copy_cascode_width.patch` draws the input block's N-leg copy cascode (XMkn) at
 w=0.8u instead of 8u. Its V-to-I then departs from a line by 0.78 % of the swing, bending the
-opposite way from the ramp at typical, so the two HD2 terms add. FAULT_RESULT
+opposite way from the ramp at typical, so the two HD2 terms add. On a patched scratch copy,
+`signoff sim signoff/tokdrive.toml model --corner typical -j 1` read thd_pct = 1.570 % (HD2
+1.563 %) and missed the row, while slope_error_pct stayed at -0.17 %, because the model and the
+transfer run see the same bent block. The patched copy was not run at slow_cold or fast_hot, and
+fast_hot misses the row without the fault.
 
 ## Records
 
@@ -115,6 +125,96 @@ opposite way from the ramp at typical, so the two HD2 terms add. FAULT_RESULT
 THD against receiver power and against input level at 1 kHz, duty against DC input from -0.5 to
 +0.5 V, and a 32 ms spectrum at 0.4 mW. `make model-plots` draws doc/model_records.png and needs
 matplotlib, which CI does not install. The tables below are the output of `make model-records` on
-RECORDS_RUN.
+the parameters of the typical model bench run of commit 3525e55 (`python3 -m tokdrive.records` on its driver.json, model code of the commit that adds this note; 129 CPU s). Noise is in every row, so the low-level THD carries the noise that falls on the harmonics' bins.
 
-RECORDS
+### THD against receiver power, 1 kHz
+
+| Receiver power (mW) | Input (mV, differential peak) | THD (%) | HD2 (%) | HD3 (%) |
+|---|---|---|---|---|
+| 0.05 | 132.5 | 0.358 | 0.264 | 0.041 |
+| 0.10 | 187.3 | 0.439 | 0.405 | 0.006 |
+| 0.20 | 265.5 | 0.654 | 0.607 | 0.162 |
+| 0.30 | 324.8 | 0.773 | 0.751 | 0.064 |
+| 0.40 | 374.6 | 0.900 | 0.880 | 0.113 |
+| 0.50 | 418.2 | 1.021 | 0.996 | 0.180 |
+| 0.60 | 457.5 | 1.134 | 1.101 | 0.239 |
+| 0.80 | 526.8 | 1.349 | 1.299 | 0.348 |
+| 1.00 | 668.4 | 8.695 | 0.904 | 7.612 |
+
+### THD against input level, 1 kHz
+
+| Input (mV, differential peak) | Receiver power (mW) | THD (%) |
+|---|---|---|
+| 50 | 0.007 | 0.652 |
+| 100 | 0.028 | 0.368 |
+| 150 | 0.064 | 0.376 |
+| 200 | 0.114 | 0.465 |
+| 250 | 0.177 | 0.638 |
+| 300 | 0.256 | 0.714 |
+| 350 | 0.349 | 0.834 |
+| 400 | 0.457 | 0.969 |
+| 450 | 0.580 | 1.111 |
+
+### Duty against DC input
+
+Straight-line slope 0.9145 /V; worst departure 1.039 % of the period, at +0.500 V.
+
+| Input (V) | Duty | Departure (% of period) |
+|---|---|---|
+| -0.500 | 0.0435 | +0.437 |
+| -0.475 | 0.0661 | +0.412 |
+| -0.450 | 0.0887 | +0.384 |
+| -0.425 | 0.1112 | +0.351 |
+| -0.400 | 0.1338 | +0.316 |
+| -0.375 | 0.1562 | +0.278 |
+| -0.350 | 0.1787 | +0.238 |
+| -0.325 | 0.2011 | +0.196 |
+| -0.300 | 0.2236 | +0.154 |
+| -0.275 | 0.2460 | +0.111 |
+| -0.250 | 0.2684 | +0.068 |
+| -0.225 | 0.2909 | +0.025 |
+| -0.200 | 0.3121 | -0.136 |
+| -0.175 | 0.3346 | -0.176 |
+| -0.150 | 0.3571 | -0.215 |
+| -0.125 | 0.3796 | -0.251 |
+| -0.100 | 0.4021 | -0.285 |
+| -0.075 | 0.4247 | -0.315 |
+| -0.050 | 0.4473 | -0.342 |
+| -0.025 | 0.4699 | -0.364 |
+| +0.000 | 0.4926 | -0.382 |
+| +0.025 | 0.5153 | -0.395 |
+| +0.050 | 0.5381 | -0.403 |
+| +0.075 | 0.5609 | -0.404 |
+| +0.100 | 0.5839 | -0.399 |
+| +0.125 | 0.6068 | -0.386 |
+| +0.150 | 0.6299 | -0.366 |
+| +0.175 | 0.6531 | -0.337 |
+| +0.200 | 0.6763 | -0.299 |
+| +0.225 | 0.6996 | -0.252 |
+| +0.250 | 0.7220 | -0.303 |
+| +0.275 | 0.7455 | -0.234 |
+| +0.300 | 0.7692 | -0.153 |
+| +0.325 | 0.7930 | -0.059 |
+| +0.350 | 0.8169 | +0.048 |
+| +0.375 | 0.8410 | +0.170 |
+| +0.400 | 0.8653 | +0.307 |
+| +0.425 | 0.8897 | +0.462 |
+| +0.450 | 0.9143 | +0.634 |
+| +0.475 | 0.9390 | +0.826 |
+| +0.500 | 0.9640 | +1.039 |
+
+### Spectrum at 0.4 mW over 32 ms
+
+| Harmonic | Level (dBc) |
+|---|---|
+| 2 | -41.0 |
+| 3 | -57.1 |
+| 4 | -75.0 |
+| 5 | -61.3 |
+| 6 | -80.6 |
+| 7 | -68.7 |
+| 8 | -85.8 |
+| 9 | -66.4 |
+| 10 | -74.6 |
+
+In-band (20 Hz to 20 kHz) noise and spurs without the harmonics: 1122.4 uV rms, -53.5 dB below the tone (estimate).
