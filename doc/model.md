@@ -124,36 +124,48 @@ fast_hot misses the row without the fault.
 `MODEL_CORNER` is set; the run folder is reused if it is there) and then the long records on them:
 THD against receiver power and against input level at 1 kHz, duty against DC input from -0.5 to
 +0.5 V, and a 32 ms spectrum at 0.4 mW. `make model-plots` draws doc/model_records.png and needs
-matplotlib, which CI does not install. The tables below are the output of `make model-records` on
-the parameters of the typical model bench run of commit 3525e55 (`python3 -m tokdrive.records` on its driver.json, model code of the commit that adds this note; 129 CPU s). Noise is in every row, so the low-level THD carries the noise that falls on the harmonics' bins.
+matplotlib, which CI does not install. The tables below are the records module's output on the
+parameters of the typical model bench run in the results above (`python3 -m tokdrive.records` on
+its driver.json with `--plots doc`, 124 CPU s, matplotlib 3.11.2 in a virtual environment of its
+own). Noise is in every row, so the THD at low levels carries the noise that falls on the
+harmonics' bins.
+
+- THD rises with power along the ramp's HD2 and passes 1 % at 0.5 mW. At 1 mW and 1.2 V the tone
+  clips.
+- The duty departs from a straight line by up to 1.04 % of the period at +0.5 V, which is the
+  ramp's bend. The small steps between -0.225 and -0.2 V and between +0.225 and +0.25 V come from the dead time, whose output edge
+  moves from the start to the end of its window once the filter current at that edge changes sign.
+- The in-band floor of the spectrum peaks near the filter's 11 kHz resonance.
+
+![THD against receiver power, and the spectrum at 0.4 mW (model, typical)](model_records.png)
 
 ### THD against receiver power, 1 kHz
 
 | Receiver power (mW) | Input (mV, differential peak) | THD (%) | HD2 (%) | HD3 (%) |
 |---|---|---|---|---|
-| 0.05 | 132.5 | 0.358 | 0.264 | 0.041 |
-| 0.10 | 187.3 | 0.439 | 0.405 | 0.006 |
-| 0.20 | 265.5 | 0.654 | 0.607 | 0.162 |
-| 0.30 | 324.8 | 0.773 | 0.751 | 0.064 |
-| 0.40 | 374.6 | 0.900 | 0.880 | 0.113 |
-| 0.50 | 418.2 | 1.021 | 0.996 | 0.180 |
-| 0.60 | 457.5 | 1.134 | 1.101 | 0.239 |
-| 0.80 | 526.8 | 1.349 | 1.299 | 0.348 |
-| 1.00 | 668.4 | 8.695 | 0.904 | 7.612 |
+| 0.05 | 132.5 | 0.325 | 0.277 | 0.024 |
+| 0.10 | 187.2 | 0.431 | 0.414 | 0.007 |
+| 0.20 | 265.4 | 0.653 | 0.615 | 0.156 |
+| 0.30 | 324.8 | 0.775 | 0.756 | 0.067 |
+| 0.40 | 374.5 | 0.903 | 0.885 | 0.119 |
+| 0.50 | 418.2 | 1.024 | 1.000 | 0.185 |
+| 0.60 | 457.5 | 1.137 | 1.105 | 0.245 |
+| 0.80 | 526.8 | 1.353 | 1.302 | 0.352 |
+| 1.00 | 679.9 | 9.599 | 0.636 | 8.460 |
 
 ### THD against input level, 1 kHz
 
 | Input (mV, differential peak) | Receiver power (mW) | THD (%) |
 |---|---|---|
-| 50 | 0.007 | 0.652 |
-| 100 | 0.028 | 0.368 |
-| 150 | 0.064 | 0.376 |
-| 200 | 0.114 | 0.465 |
-| 250 | 0.177 | 0.638 |
-| 300 | 0.256 | 0.714 |
-| 350 | 0.349 | 0.834 |
-| 400 | 0.457 | 0.969 |
-| 450 | 0.580 | 1.111 |
+| 50 | 0.007 | 0.462 |
+| 100 | 0.028 | 0.298 |
+| 150 | 0.064 | 0.354 |
+| 200 | 0.114 | 0.460 |
+| 250 | 0.177 | 0.637 |
+| 300 | 0.256 | 0.716 |
+| 350 | 0.349 | 0.837 |
+| 400 | 0.457 | 0.972 |
+| 450 | 0.580 | 1.115 |
 
 ### Duty against DC input
 
@@ -208,13 +220,13 @@ Straight-line slope 0.9145 /V; worst departure 1.039 % of the period, at +0.500 
 | Harmonic | Level (dBc) |
 |---|---|
 | 2 | -41.0 |
-| 3 | -57.1 |
-| 4 | -75.0 |
-| 5 | -61.3 |
-| 6 | -80.6 |
-| 7 | -68.7 |
-| 8 | -85.8 |
-| 9 | -66.4 |
-| 10 | -74.6 |
+| 3 | -57.2 |
+| 4 | -76.9 |
+| 5 | -61.0 |
+| 6 | -82.6 |
+| 7 | -68.3 |
+| 8 | -88.5 |
+| 9 | -66.8 |
+| 10 | -75.3 |
 
-In-band (20 Hz to 20 kHz) noise and spurs without the harmonics: 1122.4 uV rms, -53.5 dB below the tone (estimate).
+In-band (20 Hz to 20 kHz) noise and spurs without the harmonics: 798.3 uV rms, -56.4 dB below the tone (estimate).
