@@ -424,7 +424,7 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         corner = os.environ["SIGNOFF_CORNER"]
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         print(f"model: the signoff environment is incomplete: {error}", file=sys.stderr)
         return 2
@@ -438,7 +438,7 @@ def main():
         runner = blocks.Runner(root, folder, header, netlist, vdd, clock)
         driver, readings = runner.driver()
         figures.update(readings)
-        json.dump(asdict(driver), open(folder / "driver.json", "w"), indent=1)
+        (folder / "driver.json").write_text(json.dumps(asdict(driver), indent=1))
 
         if own_supply:
             amplitude, amplitudes, wave = tone(driver, RECEIVER_MW)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .model import (GRID, TONE, Bridge, Comparator, Driver, Input, Noise, Ramp, World, duty, harmonics,
+from .model import (TONE, Bridge, Comparator, Driver, Input, Noise, Ramp, World, duty, harmonics,
                     noise_uv, receiver_wave, thd_pct, tone)
 
 POWERS_MW = [0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0]

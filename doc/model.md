@@ -133,8 +133,9 @@ harmonics' bins.
 - THD rises with power along the ramp's HD2 and passes 1 % at 0.5 mW. At 1 mW and 1.2 V the tone
   clips.
 - The duty departs from a straight line by up to 1.04 % of the period at +0.5 V, which is the
-  ramp's bend. The small steps between -0.225 and -0.2 V and between +0.225 and +0.25 V come from the dead time, whose output edge
-  moves from the start to the end of its window once the filter current at that edge changes sign.
+  ramp's bend. The small steps between -0.225 and -0.2 V and between +0.225 and +0.25 V come from
+  the dead time, whose output edge moves from the start to the end of its window once the filter
+  current at that edge changes sign.
 - The in-band floor of the spectrum peaks near the filter's 11 kHz resonance.
 
 ![THD against receiver power, and the spectrum at 0.4 mW (model, typical)](model_records.png)
