@@ -16,6 +16,7 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 WORLD_CELL = ("vbat", "rbat", "cbat", "vsup")
 WORLD_RECEIVER = ("lfp", "rfp", "lfn", "rfn", "crx", "rrx")
 RAMP_END = 48e-6
+RAMP_STEP = 2e-9  # step limit of the generator run
 RAMP_FROM = 20e-6  # past start-up at every corner
 RAMP_EDGE = 0.05  # share of a ramp left out of the shape fit at each turning point
 INPUT_SPAN = 0.5  # differential volts each way in the V-to-I sweep
@@ -218,7 +219,7 @@ class Runner:
             "set num_threads=1",
             "set wr_singlescale=0",
             "save i(vitri) i(vsup)",
-            f"tran 10n {RAMP_END:g} 0 2n",
+            f"tran 10n {RAMP_END:g} 0 {RAMP_STEP:g}",
             f"meas tran quiescent avg i(vsup) from={RAMP_FROM:g} to={RAMP_END:g}",
             'echo "quiescent = $&quiescent"',
             "linearize i(vitri)",

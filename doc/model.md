@@ -52,6 +52,10 @@ against 174 us for the transfer bench. At typical it read 0.90863 /V against 0.9
 transfer bench (-0.011 %), in 353 against 619 CPU s (each run beside one other simulation). It uses gear, the project's options and a
 5 ns step limit.
 
+The generator run is the costliest block run. At typical, a 5 ns step limit and a 40 us run took
+38.5 CPU s against 112 s, and moved the model's THD from 0.903 to 0.899 % and its duty slope by
+-0.1 % (a run by hand on the same kit header, not adopted in this cut).
+
 The bench runs again at 1.3 V for the 1 mW row. There it prints `thd_1mw_pct` and leaves out the
 transfer run, except at fast_hot, whose own supply is 1.3 V, so the transfer run is made twice
 there.
