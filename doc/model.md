@@ -115,8 +115,8 @@ is not expected to meet 1 %.
 ## Planted fault
 
 `tests/faults/input_copy_cascode_width.patch` draws the input block's N-leg copy cascode (XMkn) at
-w=0.8u instead of 8u. Its V-to-I then departs from a line by 0.78 % of the swing, bending the
-opposite way from the ramp at typical, so the two HD2 terms add. On a patched scratch copy,
+w=0.8u instead of 8u. Its V-to-I then departs from a line by 0.78 % of the swing, and at typical
+its HD2 adds to the ramp's. On a patched scratch copy,
 `signoff sim signoff/tokdrive.toml model -j 1` read, at typical, thd_pct = 1.570 % (HD2 1.563 %)
 and missed the row, while slope_error_pct stayed at -0.17 %, because the model and the transfer run
 see the same bent block. At slow_cold the same copy read 0.602 % against 0.544 % for the product,
