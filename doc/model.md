@@ -25,9 +25,9 @@ network, so the bridge sees the cell's ripple and the dead time sees the filter 
   come from `.noise` at the corner (see below). Each PWM decision takes a seeded Gaussian offset of
   the total, and each ramp's length a jitter of the comparator's own noise over the ramp's slope.
 
-The THD figure sets the input amplitude so that the receiver takes 0.4 mW at 1 kHz (three
-corrections from the power read), settles for one cycle of the tone and takes the first ten
-harmonics over the next four cycles. The model's duty slope is read at DC inputs of -0.25 and
+The THD figure sets the input amplitude so that the receiver takes 0.4 mW at 1 kHz (bracketed and
+bisected until the power lands within 0.1 %), settles for one cycle of the tone and takes the
+first ten harmonics over the next four cycles. The model's duty slope is read at DC inputs of -0.25 and
 +0.25 V over 20 periods, after 40 periods for the filter's ring to die away.
 
 ## Block runs
@@ -49,12 +49,12 @@ five whole periods on the PWM node, each from the same point as the transfer ben
 the start, and 6 us after the 1 us input ramp). Its length is set from the generator run's
 carrier, 6.5 periods a reading at 93 % of that carrier, so it simulates about 88 us at typical
 against 174 us for the transfer bench. At typical it read 0.90863 /V against 0.90873 /V for the
-transfer bench (-0.011 %), in 353 against 619 CPU s (each run beside one other simulation). It uses gear, the project's options and a
-5 ns step limit.
+transfer bench (-0.011 %), in 353 against 619 CPU s, each run beside one other simulation. It uses
+gear, the project's options and a 5 ns step limit.
 
 The generator run is the costliest block run. At typical, a 5 ns step limit and a 40 us run took
 38.5 CPU s against 112 s, and moved the model's THD from 0.903 to 0.899 % and its duty slope by
--0.1 % (a run by hand on the same kit header, not adopted in this cut).
+-0.1 % (a scratch run with the same header and netlist, not adopted in this cut).
 
 The bench runs again at 1.3 V for the 1 mW row. There it prints `thd_1mw_pct` and leaves out the
 transfer run, except at fast_hot, whose own supply is 1.3 V, so the transfer run is made twice
