@@ -71,10 +71,9 @@ and bias) and referred back through the low-frequency transimpedance.
 
 We checked that the kit's rppd makes thermal noise in `.noise`: a single 122.6 kohm rppd
 (w=1u l=477u, typical, a `.noise` run outside the bench) read 44.9 nV/rtHz against 45.0 nV/rtHz
-for 4kTR. The bench also fails when
-the input resistors or the comparator show no noise. At the decision, the input resistors give
-0.26 nA rms of the 9.0 nA rms total at typical; the comparator gives 6.7 nA and the input block's
-mirrors most of the rest. Over a 4.3 uA/us ramp that is about 2 ns of edge jitter, which puts
+for 4kTR. The bench also fails when the input resistors or the comparator show no noise. At the
+decision, the input resistors give 0.26 nA rms of the 9.0 nA rms total at typical, the comparator
+6.7 nA, and the input block's mirrors most of the rest. Over a 4.3 uA/us ramp that is about 2 ns of edge jitter, which puts
 roughly 0.6 mV rms of noise into the audio band at the receiver (see the results).
 
 ## Results
