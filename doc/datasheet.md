@@ -63,6 +63,26 @@ Efficiency is taken at 1.1 V at every corner.
 | Input loop phase margin (deg) | at least 60 | 67.2 to 76.3 over 30 cases and the corners | | | loop |
 | Comparator delay (ns) | at most 20 | 11.1 to 19.6 over levels and corners | | | icomp |
 
+## Distortion and noise (model)
+
+THD comes from the Python model (tokdrive/model.py), whose triangle shape, V-to-I curve, comparator
+delays, bridge timing and noise are read from block runs at the same corner (doc/model.md). The
+model's duty slope is held against a transistor transfer run of the whole driver at each corner.
+Noise is an estimate, because ngspice's devices are silent in transient: the comparator's and the
+input block's noise from `.noise` are injected as a seeded sequence.
+
+| Figure | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| THD at 1 kHz, 0.4 mW (%) | at most 1 | 0.90 | 0.54 | 1.11 | model |
+| THD at 1 kHz, 1 mW, 1.3 V (%) | stretch, 1 | 6.2 | 4.3 | 1.7 | model |
+| Model duty slope against transistors (%) | -3 to 3 | -0.17 | -0.40 | -0.20 | model and transistors |
+| In-band noise at the receiver, estimate (uV rms) | | 642 | 561 | 634 | model |
+
+Nearly all of the distortion is HD2 from the bend of the generator's ramps, which grows at 70 C, so
+fast_hot misses the THD limit. At 1 mW the tone needs a modulation index near 1 and clips.
+
+![THD against receiver power and a spectrum at 0.4 mW, typical (model)](model_records.png)
+
 ## Trim
 
 The tester runs at 25 C and 1.2 V. It reads the idle DC across the receiver (from the outputs'
@@ -116,7 +136,7 @@ only, 96 MOS) is what the driver's benches simulate.
 ## Known misses
 
 Every unmet figure stands in signoff/pending, which CI prints. The main ones for a user are the
-offset held away from the test conditions (the nominal part drifts by about +6.4 mV at 1.1 V and
+THD at fast_hot, the offset held away from the test conditions (the nominal part drifts by about +6.4 mV at 1.1 V and
 -5.6 mV at 1.3 V), one mismatch sample in ten whose raw offset lies beyond the trim range, the
 quiescent draw against the plan's budget, and the fast_hot held run, which does not start.
 

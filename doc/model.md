@@ -48,8 +48,9 @@ The transfer run steps the input from -0.25 to +0.25 V differential and reads th
 five whole periods on the PWM node, each from the same point as the transfer bench (16 us after
 the start, and 6 us after the 1 us input ramp). Its length is set from the generator run's
 carrier, 6.5 periods a reading at 93 % of that carrier, so it simulates about 88 us at typical
-against 174 us for the transfer bench. At typical it read 0.90863 /V against 0.90873 /V for the
-transfer bench (-0.011 %), in 353 against 619 CPU s, each run beside one other simulation. It uses
+against 119 us for the transfer bench. At typical it read 0.90863 /V against 0.90873 /V for the
+three-window transfer bench of commit e962b5c (-0.011 %; the two-window bench reads 0.90888), in
+353 against 619 CPU s, each run beside one other simulation. It uses
 gear, the project's options and a 5 ns step limit.
 
 The generator run is the costliest block run. At typical, a 5 ns step limit and a 40 us run took
