@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest layout layout-plot logic flow signoff pending accuracy robustness crossings mismatch100 model-records model-plots clean
+.PHONY: sim test pytest layout layout-plot logic flow signoff pending accuracy robustness crossings mismatch100 model-records model-plots datasheet-plots clean
 
 # Main job: the whole driver at the typical corner, its three benches side by side, so it takes as
 # long as the power bench. The power bench takes its 1.1 V from the efficiency row.
@@ -85,6 +85,13 @@ model-records: $(MODEL_RUN)
 # The same with a PNG in doc/; needs matplotlib, which CI does not install
 model-plots: $(MODEL_RUN)
 	$(PYTHON) -m tokdrive.records $(MODEL_RUN) --plots doc > /dev/null
+
+# Datasheet plots (trim over the samples, the triangle at each corner, duty against DC input) from
+# the run folder of a whole signoff run; needs a Python with matplotlib, which CI does not install
+PLOT_PYTHON ?= $(PYTHON)
+SPEC_RUN ?= build/signoff/tokdrive/spec
+datasheet-plots:
+	$(PLOT_PYTHON) -m tokdrive.plots $(SPEC_RUN) doc
 
 clean:
 	rm -rf build spec
