@@ -26,7 +26,8 @@ a test or run in this repository.
        copied up 1:10). The audio midpoint is the simulated time midpoint of the triangle, and the
        model takes the simulated ramp shape.
      - ``trigen`` bench (row ramp_straightness on slope_ratio, and itri_mid_ua); idle duty in
-       ``transfer``; ``thd`` row once the model exists
+       ``transfer``; ``thd`` row of the ``model`` bench, whose ramp shape comes from the generator's
+       block run (1.11 % at fast_hot, still over the row, from the same bend)
    * - R2
      - Ctri from the ideal formula (9 pF) gives a period 1.22 times too long, about 160 kHz at code
        16, and the top code reaches only 177 kHz at slow_cold.
@@ -67,7 +68,8 @@ a test or run in this repository.
        break before make; Ctri is preset below Imin and the latch set to charge. The trim register
        updates its outputs through a shadow register only.
      - ``startup`` bench (disabled_dc_mv within 1 mV, disabled_out_mv under 50 mV, rows of our
-       own); the trim register bench once it exists
+       own); ``logic`` bench (logic_bench, with strobes during shifts, and logic_reset) and its
+       planted fault tests/faults/strobe_after_shift.patch
    * - R7
      - The input loop measured at zero input only. At slow_cold with 0.5 V differential the
        regulating devices run at 1.33 to 1.67 times the idle gm, and a loop tuned to 60 deg keeps
