@@ -12,6 +12,34 @@ otherwise, the driver's figures come from the clean-clone CI of the release name
 "Source of the figures", where the triangle generator is simulated from its extracted layout and
 the other blocks are schematics with estimated wire loads.
 
+## Block diagram
+
+```
+ ibias (1 uA PTAT) --> [bias] --> reference currents (all PTAT)
+ ftrim[4:0] --> [trimdac] --> itun --> [trigen] --+--> itri_a, itri_b --> [schmitt: 2 x icomp + srlatch] --> vctrl
+                                         ^ vctrl  +--> itri_c --+
+ inp, inn --> [inblock] --> iaudio -----------------------------+--> [icomp] --> pwm
+ otrim[5:0] --> [trimdac] --> offset current into inblock
+ pwm, en --> [hbridge: deadtime + 2 x halfbridge] --> outp, outn --> filter and receiver
+```
+
+The three comparators are one cell fed by equal copies of the triangle, so their delays cancel in
+the idle duty, and both half-bridges are one cell driven by pwm and its complement.
+
+## Application circuit
+
+| Part | Value |
+|---|---|
+| Filter, each output | 1 mH in series, 31.4 ohm of winding resistance (Q of 40 at 200 kHz) |
+| Across the receiver | 100 nF |
+| Receiver | 700 ohm |
+| Cell | zinc-air, 1.1 to 1.3 V, taken as 5 ohm with 10 uF at the pins |
+| Bias | 1 uA PTAT into ibias |
+| Input | differential audio from a 1 kohm source, 0.6 V common mode |
+
+The filter's DC divider passes 700 / (700 + 62.8) of the bridge's differential DC to the receiver,
+which is what the offset trim holds.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -134,6 +162,10 @@ only, 96 MOS) is what the driver's benches simulate.
 ![Triangle generator layout](trigen_layout.png)
 
 ## Known misses
+
+The datasheet has no curve of efficiency against output power. The power bench reads one point a
+corner, and the model leaves out the bridge's switching and gate-drive losses, so it cannot give
+that curve.
 
 Every unmet figure stands in signoff/pending, which CI prints. The main ones for a user are the
 THD at fast_hot, the offset held away from the test conditions (the nominal part drifts by about +6.4 mV at 1.1 V and
