@@ -97,22 +97,25 @@ signoff/tokdrive.toml logic` read 24,075 failures.
 
 The triangle generator is drawn (layout/trigen.py) and every driver bench simulates its extracted
 netlist with capacitance; the other blocks are schematics with estimated wire loads. Unless another
-run is named, a line comes from the clean-clone `bash .ci/run` of commit c755e19 (empty HOME,
+run is named, a line comes from the clean-clone `bash .ci/run` of commit ff0ad81 (empty HOME,
 shared/ beside the clone), whose `signoff run signoff/tokdrive.toml` runs each bench at typical,
 slow_cold and fast_hot (the trim at typical with 10 mismatch samples, and on the nominal part at
-slow_cold, fast_hot, and at 1.1 and 1.3 V at typical). Every figure below comes from a run that
-finished.
+typical, slow_cold and fast_hot, the typical session also held at 1.1 and 1.3 V). Every figure
+below comes from a run that finished. That CI ended SIGNOFF FAIL for the driver, on its faults
+check alone: the planted input-block fault cannot count as caught while the thd row misses at
+fast_hot without it. The fault now stands in signoff/pending, and the generator's configuration,
+which the failure stopped, was run apart (see "Cost").
 
 | Figure | Value | Bench |
 |---|---|---|
 | Duty-cycle slope, DC input | 0.909 /V at typical; 0.920 at slow_cold, 0.862 at fast_hot | transfer |
-| Carrier at code 16 | 196.2 kHz at typical; 172.8 and 217.1 kHz at slow_cold and fast_hot | transfer |
+| Carrier at code 16 | 196.1 kHz at typical; 172.8 and 217.0 kHz at slow_cold and fast_hot | transfer |
 | Quiescent power, 1.2 V | 108.4 uW at typical (per-block currents below) | idle |
 | Efficiency at 0.4 mW, 1.1 V | 74.4 % at 395.9 uW (typical) and 75.7 % at 401.2 uW (slow_cold), each in its first tone; 72.6 % at 400.1 uW (fast_hot), after the correction tone (first tone 410.1 uW) | power |
 | Start-up, en to settled PWM | 12.7 us at slow_cold, 14.0 us at fast_hot (16.0 us at typical) | startup |
 | DC across the receiver while disabled | -0.39 to -0.27 mV; outputs at most 2.9 mV | startup |
 | Input loop phase margin | 67.2 to 76.3 deg (30 cases) | loop |
-| Offset before trim, 10 samples | -44.5 to +19.3 mV; the nominal part reads -8.9 mV | trim, typical |
+| Offset before trim, 10 samples | -44.5 to +19.3 mV; the nominal part reads -8.9 mV, and -0.23 mV after trim | trim, typical |
 | Offset after trim, 10 samples | -4.0 to +0.7 mV in nine samples; -13.2 mV in sample 6, whose raw -44.5 mV lies beyond the offset trim's reach | trim, typical |
 | Carrier after trim, 10 samples | 198.8 to 200.7 kHz (extracted generator) | trim, typical |
 | Codes held at the corner, no mismatch | slow_cold: offset +6.61 mV, carrier 196.0 kHz; fast_hot: the held run's operating point fails source stepping and the session stops | trim |
@@ -122,9 +125,11 @@ finished.
 | Generator alone, extracted, code 16 | 197.1, 173.7 and 217.8 kHz at typical, slow_cold and fast_hot; DRC clean, LVS matched | `signoff run signoff/trigen.toml` |
 | Generator area and extracted devices | 350 x 300 um, 104,831 um2 (doc/trigen_layout.png); 96 MOS against 223 in the first layout | `make layout`, `signoff run signoff/trigen.toml` |
 | Carrier and idle duty against reltol 1e-4 and a 0.5 ns step | +0.058 % and -0.046 % (netlist before the bias resizing, not rerun) | `make accuracy` |
-| THD at 1 kHz and 0.4 mW (model) | 0.90 % at typical, 0.54 % at slow_cold; 1.11 % at fast_hot, over the specification's 1 % | model, runs of this release's development (doc/model.md) |
-| Model against transistors on duty slope | -0.40 % to +0.02 % over the three corners | model |
-| THD at 1 kHz and 1 mW, 1.3 V (model, stretch) | 1.7 to 6.2 %; the 1 mW tone clips | model |
+| THD at 1 kHz and 0.4 mW (model) | 0.90 % at typical, 0.54 % at slow_cold; 1.11 % at fast_hot, over the specification's 1 % | model (doc/model.md) |
+| Model against transistors on duty slope | -0.17, -0.40 and -0.20 % at typical, slow_cold and fast_hot | model and transistors |
+| THD at 1 kHz and 1 mW, 1.3 V (model, stretch) | 6.2, 4.3 and 1.7 % at typical, slow_cold and fast_hot; the 1 mW tone clips | model |
+| Trim register testbench failures; unknown outputs after reset | 0 in 20,000 cycles; 0 in 11 checks | logic (RTL in Icarus) |
+| Trim register, routed: worst setup and hold slack, violations | 78.03 ns and 0.189 ns over the slow and fast corners with a 5 % derate; 0 | flow |
 
 Supply current of each block at typical (idle bench): bias 17.2 uA, generator 29.6, Schmitt
 trigger 16.8, PWM comparator 7.6, input block 13.0, trim DACs 0.95, bridge and dead time 5.2 uA.
@@ -142,34 +147,42 @@ The whole driver holds 399 MOS with the extracted generator (96 of them; 348 wit
 run with gear, a 5 ns step limit, reltol 1e-3 and chgtol 1e-17. About 60 % of a run's time is the
 PSP103 model's evaluation, so a run costs its MOS count times its Newton iterations; about half the
 time points sit in bursts at the comparator, latch and PWM edges (doc/design_notes.md, "Cost,
-second cut"). With 8 runs in parallel in the clean-clone CI of commit c755e19, each run had about
+second cut"). With 8 runs in parallel in the clean-clone CI of commit ff0ad81, each run had about
 one core:
 
 | Bench | Runs | Median wall s | Longest wall s | Simulated us | Wall s per simulated ms |
 |---|---|---|---|---|---|
-| disabled | 3 | 43 | 98 | - | - |
-| icomp | 6 | 30 | 36 | - | - |
-| idle | 1 | 613 | 613 | 170 | 3608 |
-| loop | 3 | 5 | 5 | - | - |
-| power | 3 | 2087 | 3911 | 625 | 3362 |
-| startup | 3 | 517 | 527 | 240 | 2160 |
-| transfer | 3 | 649 | 712 | 174 | 3813 |
-| trigen | 6 | 152 | 183 | - | - |
-| trim | 14 | 660 | 1380 | 206 | 3383 |
+| disabled | 3 | 48 | 98 | - | - |
+| flow | 1 | 122 | 122 | - | - |
+| icomp | 6 | 29 | 45 | - | - |
+| idle | 1 | 494 | 494 | 170 | 2909 |
+| logic | 2 | 1 | 1 | - | - |
+| loop | 3 | 8 | 8 | - | - |
+| model | 9 | 507 | 546 | - | - |
+| power | 3 | 2131 | 4134 | 625 | 3488 |
+| startup | 3 | 642 | 652 | 240 | 2553 |
+| transfer | 3 | 385 | 410 | 119 | 3246 |
+| trigen | 3 | 151 | 154 | - | - |
+| trim | 13 | 639 | 1488 | 204 | 3584 |
 
-42 runs (both configurations, the fault included), 23,060 wall seconds summed. The simulated time
-is the median run's; the power bench at fast_hot simulates 1,150 us, because its first tone lands
-2.5 % high and the correction tone runs (the longest power run), while typical and slow_cold land
-in their first tone (625 us).
+50 runs (the driver's configuration with its three faults; the generator's configuration did not
+run, because the driver's failure stopped `make signoff`), 26,494 wall seconds summed. The
+simulated time is the median run's; the power bench at fast_hot simulates 1,150 us, because its
+first tone lands 2.5 % high and the correction tone runs (the longest power run), while typical
+and slow_cold land in their first tone (625 us). The trim's nominal session at typical simulates
+416 us, because it also holds the codes at 1.1 and 1.3 V. The model bench's runs hold short block
+runs and an 88 us whole-driver transfer run (none at 1.3 V but at fast_hot, whose own supply is
+1.3 V); three of its nine runs are the planted fault's.
 
-CI (`bash .ci/run`) took 4,155 s of wall time and its own line read 23,106 CPU seconds summed,
-against about 28,000 s in the clean-clone CI of commit a3a3c82 and the 12,000 s that would let CI
-land in 120 minutes on a 2-core machine, which this release does not meet (signoff/pending,
-ci_cost). The same 10 us piece of the idle deck took 21.9 CPU s alone and 23 to 26 CPU s with
-eight copies side by side on a quiet machine, while CI's runs cost 2,200 to 3,800 wall s per
-simulated ms against about 2,200 alone. The power bench's `minutes` (110) is less than twice the
-fast_hot run's loaded time (3,911 s), because twice would pass CI's own limit; every other
-whole-driver bench sets at least twice its loaded time. The extracted transfer run at typical took
+CI (`bash .ci/run`) took 5,091 s of wall time and its own line read 26,474 CPU seconds summed.
+Without the model bench, its fault and the flow (about 4,700 s together) that is about 21,800 s,
+against 23,106 s in the clean-clone CI of commit c755e19, 28,000 s in that of commit a3a3c82, and
+the 12,000 s that would let CI land in 120 minutes on a 2-core machine, which this release does
+not meet (signoff/pending, ci_cost). The same 10 us piece of the idle deck took 21.9 CPU s alone
+and 23 to 26 CPU s with eight copies side by side on a quiet machine, while CI's runs cost 2,500 to
+3,600 wall s per simulated ms against about 2,200 alone. The power bench's `minutes` (110) is less
+than twice the fast_hot run's loaded time (4,134 s), because twice would pass CI's own limit; every
+other whole-driver bench sets at least twice its loaded time. The extracted transfer run at typical took
 655 s against 548 s for the schematic generator, side by side (the 142 us deck at a 10 ns limit,
 runs of this release's development, 1.20 times).
 

@@ -731,3 +731,16 @@ this size cannot meet them on its own.
   to a copy of the GDS read one M2.a item, so the deck does check this layout.
 - The runner starts KLayout with one thread for each core of the machine unless `--density_thr`
   is given, so the flow passes 1.
+
+## Clean-clone CI with the model and the trim register
+
+The clean-clone `bash .ci/run` of commit ff0ad81 (empty HOME, shared/ beside the clone) took 5,091 s
+of wall time and 26,474 CPU seconds summed. Every figure of the driver's benches read as in the
+CI of c755e19 where the bench did not change, the trim's nominal session read the two supply ends
+to the last digit, and the model bench met model_slope at the three corners. The driver's
+`signoff run` ended SIGNOFF FAIL on one item of its faults check. The planted input-block fault
+bends the V-to-I curve and reads 1.570 % THD at typical, but thd already fails at fast_hot
+(1.112 %) without the fault, and signoff counts a fault as caught only where its row passes
+without it. The fault stands in signoff/pending until thd is met. `make signoff` stopped on that
+failure, so the generator's configuration ran apart on a clean clone of the next commit
+(`signoff run signoff/trigen.toml`, SIGNOFF PASS).
