@@ -82,7 +82,7 @@ Efficiency is taken at 1.1 V at every corner.
 | Parameter | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | Duty-cycle slope, DC input (1/V) | 0.9 to 1.1 at typical, 0.75 to 1.25 | 0.909 | 0.920 | 0.862 | transfer, schematic with extracted generator |
-| Carrier at code 16 (kHz) | | 196.1 | 172.8 | 217.0 | transfer |
+| Carrier at code 16 (kHz) | | 196.1 | 172.8 | 217.0 | transfer, same run |
 | Quiescent power at 1.2 V (uW) | at most 120 | 108.4 | | | idle |
 | Efficiency at 0.4 mW, 1.1 V (%) | at least 70 | 74.4 | 75.7 | 72.6 | power |
 | Receiver power at which efficiency is taken (uW) | 392 to 408 | 395.9 | 401.2 | 400.1 | power |
@@ -90,6 +90,13 @@ Efficiency is taken at 1.1 V at every corner.
 | DC across the receiver while disabled (mV) | -1 to 1 | -0.39 to -0.27 over the corners | | | startup |
 | Input loop phase margin (deg) | at least 60 | 67.2 to 76.3 over 30 cases and the corners | | | loop |
 | Comparator delay (ns) | at most 20 | 11.1 to 19.6 over levels and corners | | | icomp |
+
+![Duty of outp against DC input at each corner, and its departure from a straight line (model, with the block runs of each corner)](datasheet_duty.png)
+
+The triangle at each corner, as the generator's block run of the model bench reads it (extracted
+generator with bias, Schmitt trigger and PWM comparator, code 16):
+
+![Triangle current at each corner](datasheet_triangle.png)
 
 ## Distortion and noise (model)
 
@@ -128,6 +135,9 @@ temperature.
 | Codes held at slow_cold, nominal part | -4 to 4 mV, 190 to 210 kHz | +6.61 mV, 196.0 kHz | trim |
 | Codes held at fast_hot, nominal part | -4 to 4 mV, 190 to 210 kHz | not measured: the held run's operating point fails | trim |
 | Codes held at 1.1 and 1.3 V, 25 C, nominal part | -4 to 4 mV, 190 to 210 kHz | +6.41 and -5.58 mV, 195.6 and 202.1 kHz | trim |
+| Nominal part at typical after trim | -4 to 4 mV, 190 to 210 kHz | -0.23 mV, 199.1 kHz (codes 17 and +10) | trim |
+
+![Offset before and after trim, and the carrier after trim, over the ten samples at typical (extracted generator in the transistor driver)](datasheet_trim.png)
 
 ## Trim register
 
@@ -174,5 +184,15 @@ quiescent draw against the plan's budget, and the fast_hot held run, which does 
 
 ## Source of the figures
 
-Clean-clone CI of commit c755e19, except the transfer figures (`signoff sim signoff/tokdrive.toml
-transfer`, commit f84dec4, three corners).
+The driver's figures come from the clean-clone CI of commit ff0ad81 (`bash .ci/run`, whose
+`signoff run signoff/tokdrive.toml` runs every bench at the three corners and the trim with ten
+mismatch samples at typical). That run ended SIGNOFF FAIL on its faults check alone, because the
+planted input-block fault cannot count as caught while thd misses at fast_hot. The generator's own
+figures come from `signoff run signoff/trigen.toml` on a clean clone of the commit after it
+(SIGNOFF PASS). Blocks other than the generator are schematics with estimated wire loads.
+
+The plots datasheet_trim.png, datasheet_triangle.png and datasheet_duty.png are drawn by
+tokdrive/plots.py (`make datasheet-plots`) from that CI's run folder: values.csv for the trim,
+and the model bench's generator run and parameters at each corner for the triangle and the duty.
+model_records.png is drawn by tokdrive/records.py (`make model-plots`) from a model bench run at
+typical of this release's development.
