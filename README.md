@@ -7,6 +7,9 @@ log-compressed and the generator keeps headroom near 1 V. Idle duty-cycle offset
 frequency are trimmed once at test, at 25 C and 1.2 V, and are meant to hold over corners and
 mismatch.
 
+The datasheet (doc/datasheet.md) gathers the figures, the trim procedure and the plots for a user
+of the IP.
+
 ## Block diagram
 
 ```
@@ -218,6 +221,11 @@ one corner, from one model bench run (about 12 CPU minutes, reused when its fold
 `make model-plots` draws them as well and needs matplotlib:
 
     make model-records MODEL_CORNER=typical
+
+The datasheet's plots, from the run folder of a whole `signoff run` (needs a Python with
+matplotlib in PLOT_PYTHON):
+
+    make datasheet-plots PLOT_PYTHON=build/plotvenv/bin/python
 
 The tests, which install what they use, run pytest and `signoff run` on every configuration in
 `signoff/`, print the pending list, and print CI's wall time, its summed CPU time and each bench's
