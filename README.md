@@ -225,6 +225,7 @@ one corner, from one model bench run (about 12 CPU minutes, reused when its fold
 The datasheet's plots, from the run folder of a whole `signoff run` (needs a Python with
 matplotlib in PLOT_PYTHON):
 
+    python3 -m venv build/plotvenv && build/plotvenv/bin/pip install matplotlib numpy
     make datasheet-plots PLOT_PYTHON=build/plotvenv/bin/python
 
 The tests, which install what they use, run pytest and `signoff run` on every configuration in
