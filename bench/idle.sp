@@ -28,7 +28,7 @@ xdut vdd_bias vdd_ftrim vdd_otrim vdd_carrier vdd_schmitt vdd_input vdd_pwm vdd_
 
 .control
 set num_threads=1
-save v(outp) v(xdut.pwm) v(vdd) v(bat) i(vsup) i(vbias) i(vftrim) i(votrim) i(vcarrier) i(vschmitt) i(vinput) i(vpwm) i(vbridge)
+save v(outp) v(xdut.pwm) v(vdd) v(bat) i(vsup) i(vinp) i(vinn) i(vbias) i(vftrim) i(votrim) i(vcarrier) i(vschmitt) i(vinput) i(vpwm) i(vbridge)
 run
 
 * POWER OVER 20 PERIODS AFTER START-UP
@@ -48,6 +48,16 @@ meas tran high avg v(outp) from=$&start to=$&stop
 meas tran rail avg v(vdd) from=$&start to=$&stop
 let idle_duty = high/rail
 echo "idle_duty = $&idle_duty"
+
+* INPUT CURRENT
+* The audio source drives the common mode into the input resistors. The stage before draws it from
+* the same cell, so it is printed with the power that the system sees.
+let source = -(i(vinp) + i(vinn))
+meas tran source_current avg source from=$&start to=$&stop
+let source_ua = source_current*1e6
+echo "source_ua = $&source_ua"
+let system_uw = supply_uw + rail*source_ua
+echo "system_uw = $&system_uw"
 
 * CURRENT OF EACH BLOCK
 foreach block bias ftrim otrim carrier schmitt input pwm bridge

@@ -1,11 +1,14 @@
 .subckt inblock_core vdd vss inp inn ib osp osn iaudio gpo gpi gno gni
 
 * BIAS
-XNib1 ib ib vss vss sg13_lv_nmos w=2u l=80u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long unit in strong inversion, 0.15 % match for imid
-XNib2 ib ib vss vss sg13_lv_nmos w=2u l=80u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second unit, 0.5 uA each
-XNbp vbp ib vss vss sg13_lv_nmos w=2u l=80u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.5 uA to the pmos bias line
+* Stacked diodes: ib sits one cascode gate-source voltage above the units' diode ibm, so the imid
+* cascode holds the imid units at the diode's own drain voltage whatever node a does.
+XNib1 ibm ibm vss vss sg13_lv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit, 0.5 uA, 160 um2; W/L 0.1 puts its Vgs near 0.33 V
+XNib2 ibm ibm vss vss sg13_lv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second unit
+XNibc ib ib ibm vss sg13_lv_nmos w=8u l=2u ng=2 as=1.82p ad=1.36p ps=11.44u pd=8.68u $ cascode diode, 1 uA
+XNbp vbp ibm vss vss sg13_lv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.5 uA to the pmos bias line
 XPbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pmos bias unit
-XNbc vbc ib vss vss sg13_lv_nmos w=2u l=80u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.5 uA for the pmos cascode line
+XNbc vbc ibm vss vss sg13_lv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.5 uA for the pmos cascode line
 XPbc vbc vbc vdd vdd sg13_lv_pmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ W/L 0.1 leaves 0.13 to 0.27 V across the mirror mains
 XPref vcn vbp vdd vdd sg13_lv_pmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.25 uA
 XNcb vcn vcn vref vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copies sit at the sink drain voltage, cascode density
@@ -17,8 +20,8 @@ Ccw_vcn vcn vss 4f
 Ccw_vref vref vss 4f
 
 * INPUT RESISTORS
-XRp inp osp vss rppd w=1u l=477u $ 122.6 kohm, 8.0 uA/V at typical with the 1 kohm source and mirror losses
-XRn inn osn vss rppd w=1u l=477u
+XRp inp osp vss rppd w=1u l=446u $ 114.6 kohm, so the duty slope sits near 0.97 /V at typical and inside 0.75 to 1.25 at the crossings
+XRn inn osn vss rppd w=1u l=446u
 
 * P LEG
 XPkp osp vbp vdd vdd sg13_lv_pmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units, 0.5 uA keep the sink on with 0.30 V at inp and vref at 0.34 V
@@ -64,13 +67,16 @@ Ccw_gni gni vss 5f
 Ccw_cn cn vss 3f
 
 * MIDSCALE
-* Four units of 0.5 uA give 2 uA in the sum node and 6 uA at the pin. Retune imid here: at 79.5 um
-* the units sit 0.6 % above the bias units, where the triangle's time midpoint lies with comparators
-* whose delays are equal at both turning points.
-XNm1 a ib vss vss sg13_lv_nmos w=2u l=79.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ imid unit
-XNm2 a ib vss vss sg13_lv_nmos w=2u l=79.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNm3 a ib vss vss sg13_lv_nmos w=2u l=79.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNm4 a ib vss vss sg13_lv_nmos w=2u l=79.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Four units of 0.5 uA give 2 uA in the sum node and 6 uA at the pin. Node a follows the supply one
+* for one, so the units sink through a cascode that holds their drains at the reference units' own
+* voltage. Retune imid with the units' length against the reference units' 40 um.
+XNm1 m ibm vss vss sg13_lv_nmos w=4u l=39.75u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ imid unit, 0.65 % above the reference units
+XNm2 m ibm vss vss sg13_lv_nmos w=4u l=39.75u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNm3 m ibm vss vss sg13_lv_nmos w=4u l=39.75u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNm4 m ibm vss vss sg13_lv_nmos w=4u l=39.75u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNmc a ib m vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ twice XNibc for twice the current
+Ccw_m m vss 3f
+Ccw_ibm ibm vss 2f
 
 * OUTPUT
 XPma a1 a vdd vdd sg13_lv_pmos w=60u l=7.5u ng=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ sum node diode, 0.7 to 3.3 uA
