@@ -62,7 +62,7 @@ robustness:
 # Its log is the record; a missed row is printed, not a failure of the target.
 CROSSINGS := sf_low_cold,sf_low_hot,sf_high_cold,sf_high_hot,fs_low_cold,fs_low_hot,fs_high_cold,fs_high_hot,ff_wcs_cold,ff_wcs_hot,ss_bcs_cold,ss_bcs_hot
 crossings:
-	$(SIGNOFF) sim crossings/crossings.toml transfer loop icomp trigen -j 8 \
+	$(SIGNOFF) sim crossings/crossings.toml transfer loop icomp trigen references -j 8 \
 		--corner $(CROSSINGS) | tee build/crossings.log
 
 # The trim on 100 mismatch samples at fast_hot: about 20 CPU hours. The row lines of the log give
