@@ -744,3 +744,52 @@ bends the V-to-I curve and reads 1.570 % THD at typical, but thd already fails a
 without it. The fault stands in signoff/pending until thd is met. `make signoff` stopped on that
 failure, so the generator's configuration ran apart on a clean clone of the next commit
 (`signoff run signoff/trigen.toml`, SIGNOFF PASS).
+
+## Midscale against the supply
+
+The trimmed offset of the nominal part followed the supply: +6.41 and -5.58 mV with the codes held
+at 1.1 and 1.3 V, 25 C (clean-clone CI of ff0ad81). The imid units sank their 2 uA from node a, the
+gate of the sum node's PMOS diode, which sits a VSG below vdd and follows it one for one (0.58 to
+0.78 V from 1.1 to 1.3 V at tt), while their reference diode sat at its own 0.51 V. The units were
+2 um / 79.5 um, deep in strong inversion, so a plain cascode above that reference did not fit under
+node a at ss, 0 C and 1.1 V (about 0.5 V).
+
+- Attempt 1: the reference diode under a cascode from vcn, the sink cascodes' line (a wide-swing
+  mirror), with units of 4 um / 40 um. The reference cascode sat in triode, because its drain is the
+  units' gate at only 0.33 V, and the imid units' drains sat 30 to 40 mV above the reference
+  units'. iaudio still moved 0.05 % a 0.1 V against Imin + Imax (DC sweep, tt, 25 C).
+- Kept: units and reference of 4 um / 40 um (the same 160 um2, W/L 0.1, VGS 0.30 to 0.36 V at
+  0.5 uA over the corners) as stacked diodes: the reference units into ibm, an 8 um / 2 um cascode
+  diode above them into ib. The imid units sink through a cascode of twice that width with its gate
+  on ib, so their drains sit at ibm, and node a keeps about 0.15 V across that cascode at ss, 0 C
+  and 1.1 V. The bias lines XNbp and XNbc take the new unit and mirror from ibm.
+- The references bench (bench/references.sp, row midscale_supply) sweeps the supply of the bias and
+  input blocks, with the three comparators as loads, and prints how far iaudio at zero input moves
+  against Imin + Imax from 1.1 to 1.3 V. It read 1.03, 1.18 and 0.84 % before and 0.10, 0.12 and
+  0.09 % after, at typical, slow_cold and fast_hot (`signoff sim signoff/tokdrive.toml references`,
+  schematic). What is left is the cascode's own drain effect: the imid units' drains still move
+  about 3 mV a 0.1 V.
+- imid was retuned for the new units at 39.75 um against the reference units' 40 um. The nominal
+  part's raw offset reads +2.03 mV at typical, against -8.9 mV before.
+- Trim of the nominal part at typical (`signoff sim signoff/tokdrive.toml trim --corner typical
+  --samples 0`, commit 3df9cfb, extracted generator): offset -0.21 mV after trim, and -0.59 and
+  +0.53 mV with the codes held at 1.1 and 1.3 V, 25 C. The carrier held there reads 195.6 and
+  202.0 kHz, as before, because that term lies in the generator's uncascoded copies.
+- The same session at slow_cold (`--corner slow_cold --samples 0`) trims to (25, -2) and reads
+  +1.24 mV and 196.1 kHz held at ss, 1.1 V and 0 C, against +6.61 mV and 196.0 kHz before.
+
+## Input resistors and input current
+
+The duty slope read 0.909 /V at typical, 0.4 % inside its 0.9 floor, and the crossings spanned
+0.725 to 1.128 against 0.75 to 1.25. The input resistors were shortened from 477 to 446 um
+(122.6 to 114.6 kohm), which centres that spread on the rows' geometric middle. The transfer bench
+reads 0.974, 0.988 and 0.926 /V at typical, slow_cold and fast_hot (0.909, 0.920 and 0.862 before;
+commit 3df9cfb, extracted generator). The input sinks carry about 7 % more current at full scale.
+The loop bench reads 69.1 to 75.2, 67.9 to 74.6 and 72.9 to 76.7 deg at the three corners.
+
+The idle bench now prints the current that the audio source drives into the input resistors
+(source_ua, 5.11 uA for both at typical) and the power that the system draws with it (system_uw,
+124.9 uW). quiescent_power stays the power into the vdd pin. It read 118.8 uW on commit 3df9cfb
+against 108.4 uW before: every block read as before but the bridge, whose share of the window went
+from 5.2 to 13.7 uA while none of its devices changed. The window holds the filter's start-up ring
+(idle_window in signoff/pending), whose phase moves with the idle duty and the duty slope.
