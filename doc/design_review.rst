@@ -186,6 +186,33 @@ a test or run in this repository.
        time still stands above the 12,000 s that a 2-core machine allows (README, "Cost").
      - CI prints its summed CPU time and each bench's wall time (tokdrive/cost.py); README cost
        table; ``make robustness`` record in doc/robustness.md; ``power`` bench at three corners
+   * - R18
+     - The imid units in the input block sank from node a, the gate of the PMOS sum diode, which
+       follows vdd one for one (0.58 to 0.78 V from 1.1 to 1.3 V), while their reference diode sat
+       at 0.51 V. iaudio at zero input moved +0.65 % a 0.1 V against +0.13 % for Imin and Imax,
+       about -8 mV a 0.1 V at the receiver.
+     - Blocks offset_supply
+     - Fixed with R27 below.
+     - ``references`` bench (row midscale_supply); ``trim`` bench (row offset_supply)
+   * - R20
+     - The duty slope read 0.904 at typical, 0.4 % inside its row, and 0.725 at ff MOS, wcs
+       passives and 70 C against 0.75. The extracted code-16 carrier read 191.5 kHz at typical.
+     - function_typical on a knife edge, function missed at a crossing
+     - Input resistors 7 % shorter (446 um). The transfer bench reads 0.974, 0.988 and 0.926 /V at
+       typical, slow_cold and fast_hot, and the crossings span 0.777 to 1.209. The lean layout
+       of the generator had already brought the code-16 carrier to 196.1 kHz at typical
+       (172.8 and 217.0 kHz at slow_cold and fast_hot), which leaves the trim's range centred
+       within two codes. The input sinks carry about 7 % more at full scale, and the loop keeps
+       66.7 deg or more at every corner and crossing.
+     - ``transfer`` bench; ``make crossings`` (doc/crossings.md); ``loop`` bench
+   * - R21
+     - The idle and power benches left out the DC current that the audio source drives into the
+       input resistors (about 2.4 uA a side).
+     - Quiescent and efficiency read better than the system
+     - The idle bench prints that current (source_ua, 5.11 uA for both sides at typical) and the
+       power with it (system_uw, 124.9 uW). quiescent_power stays the power into the vdd pin, as
+       the specification defines it.
+     - ``idle`` bench
    * - R22
      - At slow_cold the power bench's first tone stopped with 'timestep too small' and the deck
        sized a correction tone from the partial average (1,256 uW).
@@ -205,3 +232,17 @@ a test or run in this repository.
        operating point").
      - ``disabled`` bench, row disabled_op (pending), 16 codes at typical, slow_cold and fast_hot;
        unit tests in tests/test_opcheck.py
+   * - R27
+     - R18 was still in the netlist and was the principal term of the offset's drift (about
+       -60 mV a volt at tt, 25 C). A plain cascode did not fit above the 0.51 V reference under
+       node a (0.58 V at tt, 1.1 V and about 0.5 V at ss, 0 C). Codes held at 1.1 and 1.3 V read
+       +6.41 and -5.58 mV.
+     - Blocks offset_supply and offset_held at slow_cold
+     - The imid units and their reference are 4 um / 40 um (160 um2, VGS 0.30 to 0.36 V), the
+       reference a stack of the units' diode and a cascode diode, and the imid units sink through a
+       cascode whose gate is the stack's top, so their drains sit at the reference diode's
+       voltage. iaudio moves 0.09 to 0.12 % against Imin + Imax from 1.1 to 1.3 V at every corner
+       and crossing (1.03 % at typical before). imid retuned to 39.75 um. Held at 1.1 and 1.3 V,
+       25 C, the nominal part reads -0.59 and +0.53 mV; held at slow_cold, +1.24 mV.
+     - ``references`` bench (row midscale_supply) at three corners and the crossings; ``trim``
+       bench (rows offset_supply, offset_held)
