@@ -68,6 +68,73 @@ def test_a_step_must_follow_the_pins_history():
         trim.pwl_vector([])
 
 
+def test_a_ramped_pin_rises_from_zero_with_the_cell():
+    assert trim.ramped(1.3, 5e-6) == [(0.0, 0.0), (5e-6, 1.3)]
+    assert trim.ramped(0.0, 5e-6) == [(0.0, 0.0), (5e-6, 0.0)]
+    assert trim.pwl_vector(trim.ramped(1.3, 5e-6)) == "[ 0 0 5e-06 1.3 ]"
+    # a code step after the ramp follows it
+    assert trim.stepped(trim.ramped(1.3, 5e-6), 8e-6, 0.0)[-2:] == [(8e-6, 1.3), (8e-6 + 10e-9, 0.0)]
+    with pytest.raises(ValueError):
+        trim.stepped(trim.ramped(1.3, 5e-6), 4e-6, 0.0)
+    with pytest.raises(ValueError):
+        trim.ramped(1.2, -1e-6)
+    with pytest.raises(ValueError):
+        trim.ramped(1.2, 0.0)
+
+
+# RESET STATE AFTER A RAMP
+
+def reset_levels(vdd, **shares):
+    levels = {node: share * vdd for node, share in trim.RESET_STATE.items()}
+    levels.update({trim.SUPPLY if node == "supply" else f"v(xdut.xblocks.xschmitt.xlatch.{node})": share * vdd
+                   for node, share in shares.items()})
+    return levels
+
+
+def test_a_part_in_its_reset_state_has_no_faults():
+    assert trim.reset_faults(reset_levels(1.3), 1.3) == []
+    # 9 % of the supply off a logic level and 1.5 % off the supply still count as there
+    assert trim.reset_faults(reset_levels(1.1, q=0.09, q_n=0.91, supply=0.985), 1.1) == []
+
+
+def test_a_latch_at_its_midpoint_or_the_wrong_way_round_is_a_fault():
+    faults = trim.reset_faults(reset_levels(1.2, q=0.5), 1.2)
+    assert faults == ["v(xdut.xblocks.xschmitt.xlatch.q) at 0.6 V for 0 V"]
+    swapped = trim.reset_faults(reset_levels(1.2, q=1.0, q_n=0.0), 1.2)
+    assert [fault.split()[0] for fault in swapped] == ["v(xdut.xblocks.xschmitt.xlatch.q)",
+                                                       "v(xdut.xblocks.xschmitt.xlatch.q_n)"]
+    # the same levels read against a supply of twice the size: every high node is half way
+    high = [node for node, share in trim.RESET_STATE.items() if share == 1.0]
+    assert [fault.split()[0] for fault in trim.reset_faults(reset_levels(1.2), 2.4)] == high
+
+
+def test_a_supply_short_of_its_level_is_a_fault_where_a_logic_node_would_not_be():
+    assert trim.reset_faults(reset_levels(1.2, supply=0.97), 1.2) == ["v(vdd) at 1.16 V for 1.2 V"]
+    assert trim.reset_faults(reset_levels(1.2, q_n=0.97), 1.2) == []
+
+
+def test_a_missing_or_garbled_reset_level_fails():
+    levels = reset_levels(1.2)
+    del levels["v(xdut.xblocks.xtrigen.vc)"]
+    with pytest.raises(ValueError, match="vc"):
+        trim.reset_faults(levels, 1.2)
+    with pytest.raises(ValueError):
+        trim.reset_faults(reset_levels(1.2, q=float("nan")), 1.2)
+    with pytest.raises(ValueError):
+        trim.reset_faults({}, 1.2)
+
+
+def test_the_deck_saves_the_reset_nodes_and_ramps_the_audio_inputs_with_the_cell(tmp_path):
+    (tmp_path / "ip").mkdir()
+    for name in trim.COMPOSED:
+        (tmp_path / name).write_text(".subckt a x\n.ends a\n")
+    lines = trim.deck(tmp_path, "header.spice", "cells.spice").splitlines()
+    saved = next(line for line in lines if line.startswith(".save")).split()[1:]
+    assert set(trim.RESET_STATE) <= set(saved) and trim.PWM in saved
+    assert "vinp sp 0 pwl(0 0 5e-06 0.6)" in lines and "vinn sn 0 pwl(0 0 5e-06 0.6)" in lines
+    assert ".param fcode=16 ocode=0 ton=6e-06 toff=1" in lines
+
+
 # WINDOWS
 
 def test_window_arithmetic():
@@ -205,15 +272,16 @@ def test_no_second_solve_when_the_first_verify_holds():
 # THE TESTER ON A FAKE NGSPICE
 
 class FakeSpice:
-    """Answers the tester like ngspice on a part whose PWM rises every period from 12 us after each
-    start. The period follows the codes on the pins (176 kHz plus 1.5 kHz a code of ftrim, 8 % up away
-    from 1.2 V), and the duty gives 10 mV at the receiver less 1 mV a code of otrim. stall names the
-    transient runs (counted from 1, tran or resume) that stop with 'timestep too small'."""
+    """Answers the tester like ngspice on a part whose PWM rises every period from 10 us after en. The
+    period follows the codes on the pins (176 kHz plus 1.5 kHz a code of ftrim, 8 % up away from
+    1.2 V), and the duty gives 10 mV at the receiver less 1 mV a code of otrim. stall names the
+    transient runs (counted from 1, tran or resume) that stop with 'timestep too small'. At en every
+    node sits at its reset level, less any shares of the supply given in stuck."""
 
-    def __init__(self, stall=(), edges_until=1.0):
-        self.stall, self.edges_until = set(stall), edges_until
-        self.sent, self.trans, self.runs = [], [], 0
-        self.params = {"vdd": 1.2, "fcode": 16, "ocode": 0}
+    def __init__(self, stall=(), edges_until=1.0, stuck=None):
+        self.stall, self.edges_until, self.stuck = set(stall), edges_until, stuck or {}
+        self.sent, self.trans, self.runs, self.started = [], [], 0, []
+        self.params = {"vdd": 1.2, "fcode": 16, "ocode": 0, "cell_ramp": 0.0, "ton": 6e-6}
         self.found = {}
 
     def period(self):
@@ -231,11 +299,14 @@ class FakeSpice:
     def start(self):
         word = self.params["ocode"]
         self.codes = [self.params["fcode"], -(word & 31) if word & 32 else word & 31]
-        self.edges, self.time = [12e-6], 0.0
+        self.edges, self.time = [self.params["ton"] + 10e-6], 0.0
 
     def alter(self, command):
-        pin, vector = re.match(r"alter @(v[fo]\d)\[pwl\] = \[ (.*) \]$", command).groups()
+        pin, vector = re.match(r"alter @(v[fo]\d|vsup)\[pwl\] = \[ (.*) \]$", command).groups()
         numbers = [float(number) for number in vector.split()]
+        if pin == "vsup":
+            self.supply = numbers
+            return
         bit = int(pin[2])
         high = numbers[-1] > self.params["vdd"] / 2
         if pin.startswith("vf"):
@@ -250,7 +321,7 @@ class FakeSpice:
         lines = []
         for command in commands:
             if match := re.match(r"alterparam (\w+)=(\S+)", command):
-                self.params[match[1]] = float(match[2]) if match[1] == "vdd" else int(match[2])
+                self.params[match[1]] = int(match[2]) if match[1].endswith("code") else float(match[2])
             elif command == "reset":
                 self.start()
             elif command.startswith("alter @"):
@@ -259,6 +330,7 @@ class FakeSpice:
                 self.stop = float(match[1])
             elif command.startswith("tran"):
                 self.trans.append(command)
+                self.started.append(self.runs + 1)
                 self.run_to(self.stop)
             elif command == "resume":
                 self.run_to(self.stop)
@@ -268,6 +340,10 @@ class FakeSpice:
                 if len(after) < rise:
                     raise trim.SpiceError(f"Error: measure  {match[1]}  when(WHEN) : out of interval")
                 self.found[match[1]] = after[rise - 1]
+            elif match := re.match(r"meas tran (\w+) find (\S+) at=(\S+)$", command):
+                assert float(match[3]) <= self.time
+                share = trim.RESET_STATE[match[2]] - self.stuck.get(match[2], 0.0)
+                self.found[match[1]] = share * self.params["vdd"]
             elif match := re.match(r"meas tran (\w+)_duty avg", command):
                 dc = 0.010 + 0.001 * self.codes[1]
                 self.found[f"{match[1]}_duty"] = dc / (self.params["vdd"] * trim.RECEIVER)
@@ -287,8 +363,16 @@ def test_tester_trims_a_running_part_in_one_transient():
     assert figures["carrier_khz"] == pytest.approx(200.0)
     assert figures["offset_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["retries"] == 0
-    assert spice.trans == [f"tran {trim.STEP} 0.001 0 {trim.MAX_STEP}"]
+    assert spice.trans == [f"tran {trim.STEP} 0.001 0 {trim.MAX_STEP} uic"]
     assert sum(batch.count("reset") for batch in spice.sent) == 1
+
+    # the part powers up from a dead cell, is checked at en and read 23 us later
+    assert spice.sent[0] == ["alterparam vdd=1.2", "alterparam fcode=16", "alterparam ocode=0",
+                             "alterparam cell_ramp=5e-06", "alterparam ton=6e-06", "reset", "option temp=25.0"]
+    assert spice.sent[1] == ["delete all", "alter @vsup[pwl] = [ 0 1.2 5e-06 0 ]", "stop when time > 6e-06",
+                             spice.trans[0]]
+    assert tester.checks == 1
+    assert spice.found["r1_first"] > 29e-6 > spice.found["r1_first"] - 1 / 200e3
 
     # the held reading starts on the verify reading's last edge
     verify_stop, held_first = spice.found["r3_stop"], spice.found["r4_first"]
@@ -304,32 +388,87 @@ def test_code_steps_are_alters_of_the_pins_that_change():
     alters = [command for batch in spice.sent for command in batch if command.startswith("alter @")]
     # (16, 0) to (24, -8) sets vf3, vo3 and the sign; (24, -8) to (16, -10) clears vf3 and sets vo1
     assert [command.split("[")[0] for command in alters] == [
-        "alter @vf3", "alter @vo3", "alter @vo5", "alter @vf3", "alter @vo1"]
-    first = float(alters[0].split()[6])
+        "alter @vsup", "alter @vf3", "alter @vo3", "alter @vo5", "alter @vf3", "alter @vo1"]
+    first = float(alters[1].split()[8])
     assert first == pytest.approx(spice.found["r1_stop"], abs=2e-6)
-    assert alters[0] == f"alter @vf3[pwl] = [ 0 0 {first:.12g} 0 {first + 10e-9:.12g} 1.2 ]"
-    assert alters[3].rstrip(" ]").endswith(" 0") and alters[4].rstrip(" ]").endswith(" 1.2")
+    assert alters[1] == f"alter @vf3[pwl] = [ 0 0 5e-06 0 {first:.12g} 0 {first + 10e-9:.12g} 1.2 ]"
+    assert alters[4].rstrip(" ]").endswith(" 0") and alters[5].rstrip(" ]").endswith(" 1.2")
     second = spice.found["r2_first"]
     assert second >= first + trim.STEP_SETTLED
 
 
-def test_the_held_run_at_a_corner_starts_again_there():
+def test_the_held_run_at_a_corner_powers_up_from_a_dead_cell():
     spice = FakeSpice()
     tester = trim.Tester(spice)
     figures = trim.trim_part(tester, 1.3, 70.0)
-    assert len(spice.trans) == 2
-    restart = next(batch for batch in spice.sent[1:] if "reset" in batch and "alterparam vdd=1.3" in batch)
-    # The part powers up at the default codes and takes (16, -10) as steps before en rises
-    assert restart == ["alterparam vdd=1.3", "alterparam fcode=16", "alterparam ocode=0", "reset", "option temp=70.0"]
-    after = spice.sent[spice.sent.index(restart) + 1]
-    steps = [command for command in after if command.startswith("alter @")]
-    assert [command.split("[")[0] for command in steps] == ["alter @vo1", "alter @vo3", "alter @vo5"]
-    assert all(command.endswith(" 1.3 ]") for command in steps)
-    assert float(steps[0].split()[6]) < 2e-6
+    assert spice.trans == [f"tran {trim.STEP} 0.001 0 {trim.MAX_STEP} uic"] * 2
+
+    # the trimmed codes (16, -10) come up with the cell, en 1 us after the 5 us ramp, and no step follows
+    restart = next(batch for batch in spice.sent[1:] if "reset" in batch)
+    assert restart == ["alterparam vdd=1.3", "alterparam fcode=16", "alterparam ocode=42",
+                       "alterparam cell_ramp=5e-06", "alterparam ton=6e-06", "reset", "option temp=70.0"]
+    later = [command for batch in spice.sent[spice.sent.index(restart):] for command in batch]
+    assert [command for command in later if command.startswith("alter @")] == [
+        "alter @vsup[pwl] = [ 0 1.3 5e-06 0 ]"]
+    assert later.index("alter @vsup[pwl] = [ 0 1.3 5e-06 0 ]") < later.index(spice.trans[1])
+    assert tester.pins["vo1"] == [(0.0, 0.0), (5e-6, 1.3)] and tester.pins["vo2"] == [(0.0, 0.0), (5e-6, 0.0)]
+
+    # the reset state is read at en, before the transient goes past it
+    checks = [command for command in later if command.startswith("meas tran reset")]
+    assert len(checks) == len(trim.RESET_STATE)
+    assert all(command.endswith(" at=6e-06") for command in checks)
+    assert spice.found["r4_first"] > 6e-6 + trim.HELD_SETTLED
+    assert spice.found["r4_first"] < 6e-6 + trim.HELD_SETTLED + 1 / 216e3
     assert figures["carrier_khz"] == pytest.approx(216.0)
     assert figures["carrier_test_khz"] == pytest.approx(200.0)
-    assert spice.found["r4_first"] > trim.HELD_SETTLED
-    assert spice.found["r4_first"] < trim.HELD_SETTLED + 1 / 216e3
+
+
+def test_the_supply_ends_each_power_up_again():
+    spice = FakeSpice()
+    tester = trim.Tester(spice)
+    figures = trim.trim_part(tester, 1.2, 25.0, (1.1, 1.3))
+    restarts = [batch for batch in spice.sent[1:] if "reset" in batch]
+    assert [batch[0] for batch in restarts] == ["alterparam vdd=1.1", "alterparam vdd=1.3"]
+    assert all("alterparam cell_ramp=5e-06" in batch for batch in restarts)
+    assert len(spice.trans) == 3
+    assert figures["carrier_supply_khz"] == pytest.approx([216.0, 216.0])
+    # the held reading at the test conditions runs on, so it needs no reset check
+    assert spice.found["r4_first"] == pytest.approx(spice.found["r3_stop"])
+    assert tester.checks == 3
+
+
+def test_a_part_that_did_not_power_up_fails_loudly():
+    for node in ("v(xdut.xblocks.xschmitt.xlatch.q)", "v(xdut.xblocks.xtrigen.vc)", "v(vdd)"):
+        spice = FakeSpice(stuck={node: -0.5 if trim.RESET_STATE[node] == 0 else 0.5})
+        tester = trim.Tester(spice)
+        with pytest.raises(trim.SpiceError, match="did not power up") as error:
+            trim.trim_part(tester, 1.3, 70.0)
+        assert node in str(error.value)
+        assert tester.retries == 0
+        assert "r1_first" not in spice.found
+
+
+def test_a_held_part_that_did_not_power_up_fails_its_held_reading():
+    class Stuck(FakeSpice):
+        def send(self, commands):
+            if "alterparam vdd=1.3" in commands:
+                self.stuck = {"v(outn)": -0.5}
+            return super().send(commands)
+
+    spice = Stuck()
+    with pytest.raises(trim.SpiceError, match=r"did not power up .* v\(outn\)"):
+        trim.trim_part(trim.Tester(spice), 1.3, 70.0)
+    assert "r3_stop" in spice.found and "r4_first" not in spice.found
+
+
+def test_a_reset_level_that_ngspice_did_not_print_fails():
+    class Silent(FakeSpice):
+        def send(self, commands):
+            text = super().send(commands)
+            return "\n".join(line for line in text.split("\n") if not line.startswith("reset1_3 "))
+
+    with pytest.raises(ValueError, match="vctrl"):
+        trim.trim_part(trim.Tester(Silent()), 1.3, 70.0)
 
 
 def test_a_stalled_sequence_runs_once_more_from_its_start_at_a_shorter_step():
@@ -337,11 +476,24 @@ def test_a_stalled_sequence_runs_once_more_from_its_start_at_a_shorter_step():
     tester = trim.Tester(spice)
     figures = trim.trim_part(tester, 1.2, 25.0)
     assert figures["retries"] == 1
-    assert [tran.split()[-1] for tran in spice.trans] == [trim.MAX_STEP, "2n"]
+    assert [tran.split()[-2] for tran in spice.trans] == [trim.MAX_STEP, "2n"]
     assert (figures["ftrim_code"], figures["otrim_code"]) == (16, -10)
-    retry = spice.sent.index(next(batch for batch in spice.sent if batch[-1].endswith(" 0 2n")))
+    retry = spice.sent.index(next(batch for batch in spice.sent if batch[-1].endswith(" 0 2n uic")))
     assert spice.sent[retry - 1] == ["alterparam vdd=1.2", "alterparam fcode=16", "alterparam ocode=0",
-                                     "reset", "option temp=25.0"]
+                                     "alterparam cell_ramp=5e-06", "alterparam ton=6e-06", "reset", "option temp=25.0"]
+
+
+def test_a_stall_in_the_held_run_restarts_the_whole_sequence_at_the_test_conditions():
+    clean = FakeSpice()
+    trim.trim_part(trim.Tester(clean), 1.3, 70.0)
+    spice = FakeSpice(stall=[clean.started[1] + 1])
+    tester = trim.Tester(spice)
+    figures = trim.trim_part(tester, 1.3, 70.0)
+    assert figures["retries"] == 1
+    assert [tran.split()[-2] for tran in spice.trans] == [trim.MAX_STEP] * 2 + [trim.RETRY_STEP] * 2
+    restarts = [batch for batch in spice.sent if "reset" in batch]
+    assert [batch[0] for batch in restarts] == ["alterparam vdd=1.2", "alterparam vdd=1.3"] * 2
+    assert figures["carrier_khz"] == pytest.approx(216.0)
 
 
 def test_a_second_stall_stops_the_session():

@@ -1,5 +1,6 @@
 """Production trim of idle offset and carrier, run as a tester sequence on one mismatch sample."""
 
+import math
 import os
 import re
 import sys
@@ -14,9 +15,11 @@ TARGET_KHZ = 200.0
 RECEIVER = 700.0 / (700.0 + 2 * 31.4)  # share of the bridge's DC that reaches the receiver
 DEFAULT = (16, 0)  # (ftrim, signed otrim); the first reading also gives the raw offset
 CODE_B = (24, 8)
-SETTLED = 25e-6  # first reading, after en at 2 us; an earlier start moves the raw reading by the ring
+RAMP = 5e-6  # the cell's contact brings the pins up from 0 V over this time
+ENABLE = RAMP + 1e-6  # en rises here, once the pins are up
+SETTLED = 23e-6  # from en to the first reading; an earlier start moves the raw reading by the ring
 STEP_SETTLED = 5e-6  # from a code step to the start of the next reading
-HELD_SETTLED = 50e-6  # held run at other conditions: the outputs' duties carry the filter's start-up ring
+HELD_SETTLED = 48e-6  # from en to a held reading: the outputs' duties carry the filter's start-up ring
 TESTER_PERIODS = 5
 HELD_PERIODS = 10
 SLOWEST_KHZ = 165.0  # lowest code-16 carrier that the generator is held to
@@ -37,6 +40,28 @@ EXTENSIONS = 4  # half periods that a window may run on when its last edge is la
 COMPOSED = ("ip/schmitt.sp", "ip/hbridge.sp", "ip/tokdrive.sp")
 FTRIM_PINS = tuple(f"vf{bit}" for bit in range(5))
 OTRIM_PINS = tuple(f"vo{bit}" for bit in range(6))
+
+# RESET STATE
+# Levels, as shares of the supply, at which the part must sit when en is about to rise after a ramp:
+# the pins up, the latch reset, the generator's capacitor preset, both bridge gates high (P off, N on)
+# and both outputs low. A node within DEFINED of the supply from its level counts as there.
+SUPPLY = "v(vdd)"
+RESET_STATE = {
+    SUPPLY: 1.0,
+    "v(xdut.xblocks.xschmitt.xlatch.q)": 0.0,
+    "v(xdut.xblocks.xschmitt.xlatch.q_n)": 1.0,
+    "v(xdut.xblocks.vctrl)": 0.0,
+    "v(xdut.xblocks.xtrigen.vc)": 0.0,
+    "v(xdut.xblocks.xhbridge.gate_p_a)": 1.0,
+    "v(xdut.xblocks.xhbridge.gate_n_a)": 1.0,
+    "v(xdut.xblocks.xhbridge.gate_p_b)": 1.0,
+    "v(xdut.xblocks.xhbridge.gate_n_b)": 1.0,
+    "v(outp)": 0.0,
+    "v(outn)": 0.0,
+}
+DEFINED = 0.1
+SUPPLY_DEFINED = 0.02
+SAVED = ("v(outp)", "v(outn)", PWM, *RESET_STATE)
 
 
 def offset_pins(code):
@@ -62,6 +87,13 @@ def pin_levels(ftrim, otrim, vdd):
     levels = {pin: vdd * (ftrim >> bit & 1) for bit, pin in enumerate(FTRIM_PINS)}
     levels.update({pin: vdd * (word >> bit & 1) for bit, pin in enumerate(OTRIM_PINS)})
     return levels
+
+
+def ramped(level, ramp):
+    """A pin's PWL points from time 0: a rise from 0 V with the cell's ramp."""
+    if ramp <= 0:
+        raise ValueError(f"a ramp of {ramp:g} s")
+    return [(0.0, 0.0), (ramp, level)]
 
 
 def stepped(points, at, level):
@@ -104,6 +136,21 @@ def receiver_dc(duty_difference, supply):
     return duty_difference * supply * RECEIVER
 
 
+def reset_faults(levels, vdd):
+    """The nodes of RESET_STATE that stand away from their level, each with what was read."""
+    faults = []
+    for node, share in RESET_STATE.items():
+        if node not in levels:
+            raise ValueError(f"no level was read for {node}")
+        level = levels[node]
+        if not math.isfinite(level):
+            raise ValueError(f"{node} reads {level}")
+        tolerance = SUPPLY_DEFINED if node == SUPPLY else DEFINED
+        if abs(level - share * vdd) > tolerance * vdd:
+            faults.append(f"{node} at {level:.3g} V for {share * vdd:.3g} V")
+    return faults
+
+
 def stalled(error):
     return "timestep too small" in str(error).lower()
 
@@ -125,10 +172,10 @@ def deck(root, header, netlist):
         composed(root),
         f'.include "{root}/bench/world.sp"',
         f'.include "{root}/bench/dut.sp"',
-        ".param fcode=16 ocode=0 ton=2u toff=1",
-        f".save v(outp) v(outn) v(vdd) {PWM}",
-        "vinp sp 0 0.6",
-        "vinn sn 0 0.6",
+        f".param fcode=16 ocode=0 ton={ENABLE:g} toff=1",
+        f".save {' '.join(SAVED)}",
+        f"vinp sp 0 pwl(0 0 {RAMP:g} 0.6)",
+        f"vinn sn 0 pwl(0 0 {RAMP:g} 0.6)",
         "rinp sp inp 1k",
         "rinn sn inn 1k",
         ".end",
@@ -146,18 +193,22 @@ class Tester:
         self.readings = 0
         self.running = False
         self.time = 0.0
+        self.checks = 0
 
     def power_up(self, vdd, temp, ftrim, otrim):
-        """Supply, temperature and codes from time 0. The temperature option goes after the reset,
-        because a reset restores the deck's own temperature."""
+        """Supply, temperature and codes from a dead cell at time 0, with no operating point, up to en.
+        The temperature option goes after the reset, because a reset restores the deck's own
+        temperature. vsup is altered after the reset, which rebuilds it as a plain 0 V source."""
         self.session.send([f"alterparam vdd={vdd}", f"alterparam fcode={ftrim}",
-                           f"alterparam ocode={offset_pins(otrim)}", "reset", f"option temp={temp}"])
+                           f"alterparam ocode={offset_pins(otrim)}", f"alterparam cell_ramp={RAMP:g}",
+                           f"alterparam ton={ENABLE:g}", "reset", f"option temp={temp}"])
         self.vdd, self.temp, self.codes = vdd, temp, (ftrim, otrim)
-        self.pins = {pin: [(0.0, level)] for pin, level in pin_levels(ftrim, otrim, vdd).items()}
-        self.alters = []
+        self.pins = {pin: ramped(level, RAMP) for pin, level in pin_levels(ftrim, otrim, vdd).items()}
+        self.alters = [f"alter @vsup[pwl] = {pwl_vector([(0.0, vdd), (RAMP, 0.0)])}"]
         self.simulated += self.time
-        self.running, self.time, self.ready = False, 0.0, SETTLED
+        self.running, self.time, self.ready = False, 0.0, ENABLE + SETTLED
         self.last = None
+        self.check_reset()
 
     def step(self, ftrim, otrim):
         """New codes on the running part; the next reading waits for them to settle."""
@@ -178,23 +229,35 @@ class Tester:
     def held(self, vdd, temp, khz):
         """DC that reaches the receiver and the carrier over 10 whole periods at the corner's supply
         and temperature, with the codes held. At the test conditions the part runs on from the last
-        reading's final edge; elsewhere it starts again at the new conditions."""
+        reading's final edge; elsewhere it powers up again at the new conditions."""
         if self.running and (vdd, temp) == (self.vdd, self.temp):
             edge, period = self.last
             start = edge - period / 4
         else:
-            # The part powers up at the default codes and takes the trimmed ones while en is still
-            # low, because on ff silicon the disabled operating point fails at some codes.
-            codes = self.codes
-            self.power_up(vdd, temp, *DEFAULT)
-            self.step(*codes)
-            start = HELD_SETTLED
+            self.power_up(vdd, temp, *self.codes)
+            start = ENABLE + HELD_SETTLED
         return self.read(start, HELD_PERIODS, khz * HELD_DRIFT)
+
+    def check_reset(self):
+        """Runs the part up to en and refuses it unless every node of RESET_STATE sits at its level."""
+        self.advance(ENABLE)
+        self.checks += 1
+        names = {node: f"reset{self.checks}_{index}" for index, node in enumerate(RESET_STATE)}
+        at = f"at={ENABLE:.12g}"
+        text = self.session.send([*(f"meas tran {name} find {node} {at}" for node, name in names.items()),
+                                  *(f"print {name}" for name in names.values())])
+        found = values(text)
+        levels = {node: found[name] for node, name in names.items() if name in found}
+        faults = reset_faults(levels, self.vdd)
+        if faults:
+            raise SpiceError(f"the part did not power up to its reset state at {ENABLE:.3g} s: "
+                             + "; ".join(faults))
 
     def slow_down(self):
         """The shorter step for a second attempt of the whole sequence."""
         self.max_step = RETRY_STEP
         self.retries += 1
+        self.running = False
 
     def advance(self, until):
         """Run the part on to the given time, applying the code steps that wait."""
@@ -204,7 +267,7 @@ class Tester:
         if self.running:
             self.session.send(["delete all", *self.alters, stop, "resume"])
         else:
-            self.session.send(["delete all", *self.alters, stop, f"tran {STEP} {END:g} 0 {self.max_step}"])
+            self.session.send(["delete all", *self.alters, stop, f"tran {STEP} {END:g} 0 {self.max_step} uic"])
         self.alters, self.running, self.time = [], True, until
 
     def edge(self, name, rise, after):
@@ -252,10 +315,9 @@ class Tester:
         return receiver_dc(found[f"{name}_duty"], found[f"{name}_supply"]), periods / (stop - first) / 1e3
 
 
-def sequence(tester, vdd, temp, supply_ends=()):
-    """The tester steps on one running part, then the held reading, then a held reading at each of
-    supply_ends at the test temperature. Returns the figures to print; those of the supply ends are
-    lists in their order."""
+def trim_codes(tester):
+    """The tester steps on one running part at the test conditions. Returns the raw and verify
+    readings and the codes, which the tester then holds."""
     tester.power_up(TEST_VDD, TEST_TEMP, *DEFAULT)
     dc_raw, khz_raw = tester.offset_and_carrier()
     # The second point lies on the side that the offset code will take: a positive code raises
@@ -283,8 +345,6 @@ def sequence(tester, vdd, temp, supply_ends=()):
         tester.step(ftrim, otrim)
         dc_test, khz_test = tester.offset_and_carrier(slowest)
 
-    dc_held, khz_held = tester.held(vdd, temp, khz_test)
-    ends = [tester.held(end, TEST_TEMP, khz_test) for end in supply_ends]
     return {
         "offset_raw_mv": dc_raw * 1e3,
         "carrier_raw_khz": khz_raw,
@@ -292,6 +352,18 @@ def sequence(tester, vdd, temp, supply_ends=()):
         "carrier_test_khz": khz_test,
         "ftrim_code": ftrim,
         "otrim_code": otrim,
+    }
+
+
+def sequence(tester, vdd, temp, supply_ends=()):
+    """The trim, then the held reading, then a held reading at each of supply_ends at the test
+    temperature. Returns the figures to print; those of the supply ends are lists in their order."""
+    figures = trim_codes(tester)
+    khz_test = figures["carrier_test_khz"]
+    dc_held, khz_held = tester.held(vdd, temp, khz_test)
+    ends = [tester.held(end, TEST_TEMP, khz_test) for end in supply_ends]
+    return {
+        **figures,
         "offset_mv": dc_held * 1e3,
         "carrier_khz": khz_held,
         "offset_supply_mv": [dc * 1e3 for dc, _ in ends],
