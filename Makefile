@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest layout layout-plot logic flow signoff pending accuracy robustness crossings mismatch100 model-records model-plots datasheet-plots clean
+.PHONY: sim test pytest layout layout-plot logic flow signoff pending accuracy robustness crossings mismatch100 pairings model-records model-plots datasheet-plots clean
 
 # Main job: the whole driver at the typical corner, its three benches side by side, so it takes as
 # long as the power bench. The power bench takes its 1.1 V from the efficiency row.
@@ -70,6 +70,14 @@ crossings:
 mismatch100:
 	$(SIGNOFF) sim signoff/tokdrive.toml trim --corner fast_hot --samples 100 -j 8 \
 		--out build/mismatch100 | tee build/mismatch100.log
+
+# The nominal part trimmed at typical and held at tt at six pairings of supply and temperature, each
+# from a dead cell: the trim, then three sessions of two held runs side by side. The log and the
+# generated record are left in build/; the record can go into doc/ with its run.
+pairings: layout
+	$(SIGNOFF) sim pairings/pairings.toml pairings --corner typical --samples 0 -j 1 \
+		--out build/pairings | tee build/pairings.log
+	cp build/pairings/spec/pairings/typical/pairings.md build/pairings.md
 
 # Long model records (THD against power and level, duty against DC input, a 32 ms spectrum) at
 # one corner. The model bench runs once for its parameters (its block runs and the transfer run,
