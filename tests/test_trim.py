@@ -1,8 +1,9 @@
 import re
+from pathlib import Path
 
 import pytest
 
-from tokdrive import trim
+from tokdrive import blocks, trim
 from tokdrive.session import failures, values
 
 
@@ -133,6 +134,39 @@ def test_the_deck_saves_the_reset_nodes_and_ramps_the_audio_inputs_with_the_cell
     assert set(trim.RESET_STATE) <= set(saved) and trim.PWM in saved
     assert "vinp sp 0 pwl(0 0 5e-06 0.6)" in lines and "vinn sn 0 pwl(0 0 5e-06 0.6)" in lines
     assert ".param fcode=16 ocode=0 ton=6e-06 toff=1" in lines
+
+
+# THE BENCH WORLD
+
+def ramp_branches(text):
+    """Element names in the cell_ramp branches of a deck, (ramped, plain), in order."""
+    ramped, plain, branch = [], [], None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".if":
+            assert branch is None and "cell_ramp" in line
+            branch = ramped
+        elif words[0] == ".else":
+            branch = plain
+        elif words[0] == ".endif":
+            branch = None
+        elif branch is not None and not words[0].startswith(("*", ".")):
+            branch.append(words[0])
+    assert branch is None
+    return ramped, plain
+
+
+def test_every_source_of_the_world_ramps_and_the_cell_keeps_one_line_each():
+    text = (Path(__file__).resolve().parents[1] / "bench/world.sp").read_text()
+    ramped, plain = ramp_branches(text)
+    assert ramped == plain
+    assert {"bibias", "ribias", *trim.FTRIM_PINS, *trim.OTRIM_PINS} == set(plain)
+    # the model's block runs copy these lines, so each must stand once, outside the branches
+    assert len(blocks.world_lines(Path(__file__).resolve().parents[1], blocks.WORLD_CELL)) == 4
+    assert not set(blocks.WORLD_CELL) & set(plain)
+    assert ".ic v(vddp)={vdd}" in text.split(".if (cell_ramp > 0)")[1].split(".else")[0]
 
 
 # WINDOWS
