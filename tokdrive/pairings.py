@@ -78,7 +78,8 @@ def record(trimmed, held, source):
         f"The nominal part (no mismatch) was trimmed at tt, 25 C and 1.2 V to ftrim {trimmed['ftrim_code']} "
         f"and otrim {trimmed['otrim_code']} ({trimmed['offset_test_mv']:+.2f} mV and "
         f"{trimmed['carrier_test_khz']:.1f} kHz at the test). The codes were then held at tt at each "
-        "supply and temperature below, each pairing powered up from a dead cell. Flagged rows miss "
+        "supply and temperature below, each pairing powered up from a dead cell. The generator is "
+        "the extracted one, every other block its schematic. Flagged rows miss "
         f"{OFFSET_MV:g} mV or {CARRIER_KHZ[0]:g} to {CARRIER_KHZ[1]:g} kHz.",
         "",
         "| Supply (V) | Temperature (C) | Offset (mV) | Carrier (kHz) | Flag |",
@@ -158,12 +159,12 @@ def main():
         print(f"pairings: the signoff environment is incomplete: {error}", file=sys.stderr)
         return 2
     root = Path.cwd()
+    source = f"signoff sim pairings/pairings.toml pairings --corner typical on {commit(root)}"
     try:
         trimmed, held, simulated = run(folder, header, netlist, root)
     except (SpiceError, KeyError, ValueError) as error:
         print(f"pairings: a session stopped: {error!r}; see the trim.log files under {folder}", file=sys.stderr)
         return 1
-    source = f"signoff sim pairings/pairings.toml pairings --corner typical on {commit(root)}"
     (folder / RECORD).write_text(record(trimmed, held, source))
     for name, value in {**figures(trimmed, held), "simulated_us": simulated * 1e6}.items():
         print(f"{name} = {value:.6g}")
