@@ -400,13 +400,13 @@ def test_tester_trims_a_running_part_in_one_transient():
     assert spice.trans == [f"tran {trim.STEP} 0.001 0 {trim.MAX_STEP} uic"]
     assert sum(batch.count("reset") for batch in spice.sent) == 1
 
-    # the part powers up from a dead cell, is checked at en and read 23 us later
+    # the part powers up from a dead cell, is checked at en and read 60 us later
     assert spice.sent[0] == ["alterparam vdd=1.2", "alterparam fcode=16", "alterparam ocode=0",
                              "alterparam cell_ramp=5e-06", "alterparam ton=6e-06", "reset", "option temp=25.0"]
     assert spice.sent[1] == ["delete all", "alter @vsup[pwl] = [ 0 1.2 5e-06 0 ]", "stop when time > 6e-06",
                              spice.trans[0]]
     assert tester.checks == 1
-    assert spice.found["r1_first"] > 29e-6 > spice.found["r1_first"] - 1 / 200e3
+    assert 66e-6 < spice.found["r1_first"] <= 66e-6 + 1 / 200e3
 
     # the held reading starts on the verify reading's last edge
     verify_stop, held_first = spice.found["r3_stop"], spice.found["r4_first"]
@@ -551,7 +551,7 @@ def test_other_errors_are_not_retried():
 
 
 def test_a_part_that_stops_switching_fails_its_reading():
-    tester = trim.Tester(FakeSpice(edges_until=40e-6))
+    tester = trim.Tester(FakeSpice(edges_until=100e-6))
     with pytest.raises(trim.SpiceError, match="fewer than 5 periods"):
         trim.trim_part(tester, 1.2, 25.0)
 

@@ -17,7 +17,8 @@ DEFAULT = (16, 0)  # (ftrim, signed otrim); the first reading also gives the raw
 CODE_B = (24, 8)
 RAMP = 5e-6  # the cell's contact brings the pins up from 0 V over this time
 ENABLE = RAMP + 1e-6  # en rises here, once the pins are up
-SETTLED = 23e-6  # from en to the first reading; an earlier start moves the raw reading by the ring
+SETTLED = 60e-6  # from en to the first reading: after a dead cell the idle DC drifts by 2 to 3 mV
+# for about 60 us, while the bias and input-block nodes come down from near vdd
 STEP_SETTLED = 5e-6  # from a code step to the start of the next reading
 HELD_SETTLED = 48e-6  # from en to a held reading: the outputs' duties carry the filter's start-up ring
 TESTER_PERIODS = 5
