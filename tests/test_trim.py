@@ -551,7 +551,7 @@ def test_other_errors_are_not_retried():
 
 
 def test_a_part_that_stops_switching_fails_its_reading():
-    tester = trim.Tester(FakeSpice(edges_until=100e-6))
+    tester = trim.Tester(FakeSpice(edges_until=115e-6))
     with pytest.raises(trim.SpiceError, match="fewer than 5 periods"):
         trim.trim_part(tester, 1.2, 25.0)
 
