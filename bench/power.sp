@@ -7,14 +7,20 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=1.1 fcode=16 ocode=0 ton=2u toff=1
 .param tone=0 phase=0 slope=1 ipreset=0 vpreset=0
+.param pilot=0.41 pilot_phase=-3.97 $ a typical first tone, also set in the control section
+.param pilot_start={pilot*sin(pilot_phase*3.14159265358979/180)}
+.param pilot_end={pilot*sin((pilot_phase+10.08)*3.14159265358979/180)}
 
 * INPUT
-* slope=1: zero until 28 us, +0.35 V differential until 43 us, then -0.35 V. slope=0: a 1 kHz tone
-* of tone volts peak, whose phase (degrees at 0 s) puts a rising zero crossing of the receiver at
-* 20 us. The DC points sit at 0.87 of the tone's peak, where a two-point slope equals the
-* fundamental gain of a sine under a cubic bend.
-vinp sp tp pwl(0 0.6 28u 0.6 29u {0.6+slope*0.175} 43u {0.6+slope*0.175} 44u {0.6-slope*0.175})
-vinn sn tn pwl(0 0.6 28u 0.6 29u {0.6-slope*0.175} 43u {0.6-slope*0.175} 44u {0.6+slope*0.175})
+* slope=1: the first 28 us of a nominal tone (pilot volts peak, pilot_phase degrees at 0 s), which
+* is a straight line to 0.02 %, then +0.35 V differential until 43 us, then -0.35 V. slope=0: a 1 kHz
+* tone of tone volts peak, whose phase puts a rising zero crossing of the receiver at 20 us. The DC
+* points sit at 0.87 of the tone's peak, where a two-point slope equals the fundamental gain of a
+* sine under a cubic bend.
+vinp sp tp pwl(0 {0.6+slope*pilot_start/2} 28u {0.6+slope*pilot_end/2} 29u {0.6+slope*0.175}
++ 43u {0.6+slope*0.175} 44u {0.6-slope*0.175})
+vinn sn tn pwl(0 {0.6-slope*pilot_start/2} 28u {0.6-slope*pilot_end/2} 29u {0.6-slope*0.175}
++ 43u {0.6-slope*0.175} 44u {0.6+slope*0.175})
 vtonep tp 0 sin(0 {tone/2} 1k 0 0 {phase})
 vtonen tn 0 sin(0 {-tone/2} 1k 0 0 {phase})
 rinp sp inp 1k
@@ -32,10 +38,12 @@ set num_threads=1
 save v(outp) v(xdut.xblocks.pwm) v(outn) v(rxp) v(rxn) v(vdd) v(bat) i(vsup) i(lfp) i(lfn)
 
 * START-UP KICK
-* The carrier's first periods after en drive the filter off its path (about 1.3 mA in the inductors
-* at fast_hot), and the ring that follows decays over about 44 us. Its state over the first settled
-* period at zero input is taken out of the tone's preset below, because the filter is linear and
-* the start-up drive does not depend on its state.
+* The carrier's first periods after en drive the filter off its path (1.7 mA and 0.34 V at
+* fast_hot), and the ring that follows decays over about 44 us. The DC run starts from rest with the
+* input of a nominal tone, and its state over the first settled period, less the filter's own
+* response to that input, is taken out of the tone's preset below. The filter is linear and the
+* start-up edges do not move with its state, but they do move with the input: the same carrier
+* kicked by a zero input left a 21 mV ring in the tone at typical.
 tran 20n 58u 0 5n
 if time[length(time)-1] < 57.9u
   echo "power: the DC run stopped early"
@@ -92,9 +100,15 @@ set series = "$&series"
 * inductor current leads the receiver by beta), less the start-up kick carried back from the kick
 * time to 0 s through the filter's own response, exp(-A t) for the state (current, voltage).
 let target = sqrt(2*700*400e-6)
+let admittance = sqrt(1/700^2 + (w*100e-9)^2)
 let beta = atan(w*700*100e-9)
 let before = w*20e-6
 let phase = (lag - before)*180/pi
+let pilot = gain*0.41
+let pilot_start = -3.97*pi/180 - lag
+let pilot_kick = pilot_start + w*kick_time
+let kick_current = kick_current - pilot*admittance*sin(pilot_kick + beta)
+let kick_voltage = kick_voltage - pilot*sin(pilot_kick)
 let m11 = kick_time*series/2e-3
 let m12 = kick_time/2e-3
 let m21 = -kick_time/100e-9
@@ -105,8 +119,8 @@ let back_ii = exp(mean)*(cos(turn) + sin(turn)/turn*(m11 - mean))
 let back_iv = exp(mean)*sin(turn)/turn*m12
 let back_vi = exp(mean)*sin(turn)/turn*m21
 let back_vv = exp(mean)*(cos(turn) + sin(turn)/turn*(m22 - mean))
-let vpreset = target*sin(-before) - back_vi*kick_current - back_vv*kick_voltage
-let ipreset = target*sqrt(1/700^2 + (w*100e-9)^2)*sin(beta - before) - back_ii*kick_current - back_iv*kick_voltage
+let vpreset = target*sin(-before) - pilot*sin(pilot_start) - back_vi*kick_current - back_vv*kick_voltage
+let ipreset = admittance*(target*sin(beta - before) - pilot*sin(pilot_start + beta)) - back_ii*kick_current - back_iv*kick_voltage
 set phase = "$&phase"
 set vpreset = "$&vpreset"
 set ipreset = "$&ipreset"
