@@ -203,9 +203,10 @@ class FakeTester:
         self.vdd, self.temp, self.code = None, None, None
         self.log = []
 
-    def power_up(self, vdd, temp, ftrim, otrim):
+    def power_up(self, vdd, temp, ftrim, otrim, dead=True):
         self.vdd, self.temp, self.code = vdd, temp, (ftrim, otrim)
         self.log.append(("power_up", vdd, temp, ftrim, otrim))
+        self.dead = dead
 
     def step(self, ftrim, otrim):
         assert self.vdd is not None
@@ -397,16 +398,16 @@ def test_tester_trims_a_running_part_in_one_transient():
     assert figures["carrier_khz"] == pytest.approx(200.0)
     assert figures["offset_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["retries"] == 0
-    assert spice.trans == [f"tran {trim.STEP} 0.001 0 {trim.MAX_STEP} uic"]
+    assert spice.trans == [f"tran {trim.STEP} 0.001 0 {trim.MAX_STEP}"]
     assert sum(batch.count("reset") for batch in spice.sent) == 1
 
-    # the part powers up from a dead cell, is checked at en and read 60 us later
+    # at the test the part starts from its operating point with en at 2 us, and is read 25 us later
     assert spice.sent[0] == ["alterparam vdd=1.2", "alterparam fcode=16", "alterparam ocode=0",
-                             "alterparam cell_ramp=5e-06", "alterparam ton=6e-06", "reset", "option temp=25.0"]
-    assert spice.sent[1] == ["delete all", "alter @vsup[pwl] = [ 0 1.2 5e-06 0 ]", "stop when time > 6e-06",
-                             spice.trans[0]]
-    assert tester.checks == 1
-    assert 66e-6 < spice.found["r1_first"] <= 66e-6 + 1 / 200e3
+                             "alterparam cell_ramp=0", "alterparam ton=2e-06", "reset", "option temp=25.0"]
+    assert spice.sent[1][0] == "delete all" and spice.sent[1][-1] == spice.trans[0]
+    assert not any(command.startswith("alter @") for command in spice.sent[1])
+    assert tester.checks == 0
+    assert 27e-6 < spice.found["r1_first"] <= 27e-6 + 1 / 200e3
 
     # the held reading starts on the verify reading's last edge
     verify_stop, held_first = spice.found["r3_stop"], spice.found["r4_first"]
@@ -422,11 +423,11 @@ def test_code_steps_are_alters_of_the_pins_that_change():
     alters = [command for batch in spice.sent for command in batch if command.startswith("alter @")]
     # (16, 0) to (24, -8) sets vf3, vo3 and the sign; (24, -8) to (16, -10) clears vf3 and sets vo1
     assert [command.split("[")[0] for command in alters] == [
-        "alter @vsup", "alter @vf3", "alter @vo3", "alter @vo5", "alter @vf3", "alter @vo1"]
-    first = float(alters[1].split()[8])
+        "alter @vf3", "alter @vo3", "alter @vo5", "alter @vf3", "alter @vo1"]
+    first = float(alters[0].split()[6])
     assert first == pytest.approx(spice.found["r1_stop"], abs=2e-6)
-    assert alters[1] == f"alter @vf3[pwl] = [ 0 0 5e-06 0 {first:.12g} 0 {first + 10e-9:.12g} 1.2 ]"
-    assert alters[4].rstrip(" ]").endswith(" 0") and alters[5].rstrip(" ]").endswith(" 1.2")
+    assert alters[0] == f"alter @vf3[pwl] = [ 0 0 {first:.12g} 0 {first + 10e-9:.12g} 1.2 ]"
+    assert alters[3].rstrip(" ]").endswith(" 0") and alters[4].rstrip(" ]").endswith(" 1.2")
     second = spice.found["r2_first"]
     assert second >= first + trim.STEP_SETTLED
 
@@ -435,7 +436,7 @@ def test_the_held_run_at_a_corner_powers_up_from_a_dead_cell():
     spice = FakeSpice()
     tester = trim.Tester(spice)
     figures = trim.trim_part(tester, 1.3, 70.0)
-    assert spice.trans == [f"tran {trim.STEP} 0.001 0 {trim.MAX_STEP} uic"] * 2
+    assert spice.trans == [f"tran {trim.STEP} 0.001 0 {trim.MAX_STEP}", f"tran {trim.STEP} 0.001 0 {trim.MAX_STEP} uic"]
 
     # the trimmed codes (16, -10) come up with the cell, en 1 us after the 5 us ramp, and no step follows
     restart = next(batch for batch in spice.sent[1:] if "reset" in batch)
@@ -468,7 +469,7 @@ def test_the_supply_ends_each_power_up_again():
     assert figures["carrier_supply_khz"] == pytest.approx([216.0, 216.0])
     # the held reading at the test conditions runs on, so it needs no reset check
     assert spice.found["r4_first"] == pytest.approx(spice.found["r3_stop"])
-    assert tester.checks == 3
+    assert tester.checks == 2
 
 
 def test_a_part_that_did_not_power_up_fails_loudly():
@@ -479,7 +480,7 @@ def test_a_part_that_did_not_power_up_fails_loudly():
             trim.trim_part(tester, 1.3, 70.0)
         assert node in str(error.value)
         assert tester.retries == 0
-        assert "r1_first" not in spice.found
+        assert "r3_stop" in spice.found and "r4_first" not in spice.found
 
 
 def test_a_held_part_that_did_not_power_up_fails_its_held_reading():
@@ -510,11 +511,11 @@ def test_a_stalled_sequence_runs_once_more_from_its_start_at_a_shorter_step():
     tester = trim.Tester(spice)
     figures = trim.trim_part(tester, 1.2, 25.0)
     assert figures["retries"] == 1
-    assert [tran.split()[-2] for tran in spice.trans] == [trim.MAX_STEP, "2n"]
+    assert [tran.split()[4] for tran in spice.trans] == [trim.MAX_STEP, "2n"]
     assert (figures["ftrim_code"], figures["otrim_code"]) == (16, -10)
-    retry = spice.sent.index(next(batch for batch in spice.sent if batch[-1].endswith(" 0 2n uic")))
+    retry = spice.sent.index(next(batch for batch in spice.sent if batch[-1].endswith(" 0 2n")))
     assert spice.sent[retry - 1] == ["alterparam vdd=1.2", "alterparam fcode=16", "alterparam ocode=0",
-                                     "alterparam cell_ramp=5e-06", "alterparam ton=6e-06", "reset", "option temp=25.0"]
+                                     "alterparam cell_ramp=0", "alterparam ton=2e-06", "reset", "option temp=25.0"]
 
 
 def test_a_stall_in_the_held_run_restarts_the_whole_sequence_at_the_test_conditions():
@@ -524,7 +525,7 @@ def test_a_stall_in_the_held_run_restarts_the_whole_sequence_at_the_test_conditi
     tester = trim.Tester(spice)
     figures = trim.trim_part(tester, 1.3, 70.0)
     assert figures["retries"] == 1
-    assert [tran.split()[-2] for tran in spice.trans] == [trim.MAX_STEP] * 2 + [trim.RETRY_STEP] * 2
+    assert [tran.split()[4] for tran in spice.trans] == [trim.MAX_STEP] * 2 + [trim.RETRY_STEP] * 2
     restarts = [batch for batch in spice.sent if "reset" in batch]
     assert [batch[0] for batch in restarts] == ["alterparam vdd=1.2", "alterparam vdd=1.3"] * 2
     assert figures["carrier_khz"] == pytest.approx(216.0)

@@ -17,8 +17,10 @@ DEFAULT = (16, 0)  # (ftrim, signed otrim); the first reading also gives the raw
 CODE_B = (24, 8)
 RAMP = 5e-6  # the cell's contact brings the pins up from 0 V over this time
 ENABLE = RAMP + 1e-6  # en rises here, once the pins are up
-SETTLED = 60e-6  # from en to the first reading: after a dead cell the idle DC drifts by 2 to 3 mV
+SETTLED = 60e-6  # from en to a first reading after a dead cell: the idle DC drifts by 2 to 3 mV
 # for about 60 us, while the bias and input-block nodes come down from near vdd
+TEST_ENABLE = 2e-6  # en at the test, where the part starts from its operating point
+TEST_SETTLED = 25e-6  # from en to the first reading there; an earlier start moves it by the filter's ring
 STEP_SETTLED = 5e-6  # from a code step to the start of the next reading
 HELD_SETTLED = 48e-6  # from en to a held reading: the outputs' duties carry the filter's start-up ring
 TESTER_PERIODS = 5
@@ -175,8 +177,13 @@ def deck(root, header, netlist):
         f'.include "{root}/bench/dut.sp"',
         f".param fcode=16 ocode=0 ton={ENABLE:g} toff=1",
         f".save {' '.join(SAVED)}",
+        ".if (cell_ramp > 0)",
         f"vinp sp 0 pwl(0 0 {RAMP:g} 0.6)",
         f"vinn sn 0 pwl(0 0 {RAMP:g} 0.6)",
+        ".else",
+        "vinp sp 0 0.6",
+        "vinn sn 0 0.6",
+        ".endif",
         "rinp sp inp 1k",
         "rinn sn inn 1k",
         ".end",
@@ -195,21 +202,32 @@ class Tester:
         self.running = False
         self.time = 0.0
         self.checks = 0
+        self.dead = True
 
-    def power_up(self, vdd, temp, ftrim, otrim):
-        """Supply, temperature and codes from a dead cell at time 0, with no operating point, up to en.
-        The temperature option goes after the reset, because a reset restores the deck's own
-        temperature. vsup is altered after the reset, which rebuilds it as a plain 0 V source."""
+    def power_up(self, vdd, temp, ftrim, otrim, dead=True):
+        """Supply, temperature and codes from time 0. From a dead cell (dead) the part ramps up with
+        no operating point and is checked in its reset state at en; otherwise it starts from its
+        operating point with en low, as at the test, where that point converges at every corner and
+        its first reading comes 41 us of simulation sooner. The temperature option goes after the
+        reset, because a reset restores the deck's own temperature. vsup is altered after the reset,
+        which rebuilds it as a plain 0 V source."""
+        ramp, enable = (RAMP, ENABLE) if dead else (0, TEST_ENABLE)
         self.session.send([f"alterparam vdd={vdd}", f"alterparam fcode={ftrim}",
-                           f"alterparam ocode={offset_pins(otrim)}", f"alterparam cell_ramp={RAMP:g}",
-                           f"alterparam ton={ENABLE:g}", "reset", f"option temp={temp}"])
-        self.vdd, self.temp, self.codes = vdd, temp, (ftrim, otrim)
-        self.pins = {pin: ramped(level, RAMP) for pin, level in pin_levels(ftrim, otrim, vdd).items()}
-        self.alters = [f"alter @vsup[pwl] = {pwl_vector([(0.0, vdd), (RAMP, 0.0)])}"]
+                           f"alterparam ocode={offset_pins(otrim)}", f"alterparam cell_ramp={ramp:g}",
+                           f"alterparam ton={enable:g}", "reset", f"option temp={temp}"])
+        self.vdd, self.temp, self.codes, self.dead = vdd, temp, (ftrim, otrim), dead
+        levels = pin_levels(ftrim, otrim, vdd)
         self.simulated += self.time
-        self.running, self.time, self.ready = False, 0.0, ENABLE + SETTLED
-        self.last = None
-        self.check_reset()
+        self.running, self.time, self.last = False, 0.0, None
+        if dead:
+            self.pins = {pin: ramped(level, RAMP) for pin, level in levels.items()}
+            self.alters = [f"alter @vsup[pwl] = {pwl_vector([(0.0, vdd), (RAMP, 0.0)])}"]
+            self.ready = ENABLE + SETTLED
+            self.check_reset()
+        else:
+            self.pins = {pin: [(0.0, level)] for pin, level in levels.items()}
+            self.alters = []
+            self.ready = TEST_ENABLE + TEST_SETTLED
 
     def step(self, ftrim, otrim):
         """New codes on the running part; the next reading waits for them to settle."""
@@ -268,7 +286,8 @@ class Tester:
         if self.running:
             self.session.send(["delete all", *self.alters, stop, "resume"])
         else:
-            self.session.send(["delete all", *self.alters, stop, f"tran {STEP} {END:g} 0 {self.max_step} uic"])
+            start = f"tran {STEP} {END:g} 0 {self.max_step}" + (" uic" if self.dead else "")
+            self.session.send(["delete all", *self.alters, stop, start])
         self.alters, self.running, self.time = [], True, until
 
     def edge(self, name, rise, after):
@@ -319,7 +338,7 @@ class Tester:
 def trim_codes(tester):
     """The tester steps on one running part at the test conditions. Returns the raw and verify
     readings and the codes, which the tester then holds."""
-    tester.power_up(TEST_VDD, TEST_TEMP, *DEFAULT)
+    tester.power_up(TEST_VDD, TEST_TEMP, *DEFAULT, dead=False)
     dc_raw, khz_raw = tester.offset_and_carrier()
     # The second point lies on the side that the offset code will take: a positive code raises
     # the offset, and the DAC's two signs step by different amounts.
