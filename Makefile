@@ -72,12 +72,13 @@ mismatch100:
 		--out build/mismatch100 | tee build/mismatch100.log
 
 # The nominal part trimmed at typical and held at tt at six pairings of supply and temperature, each
-# from a dead cell: the trim, then three sessions of two held runs side by side. The log and the
-# generated record are left in build/; the record can go into doc/ with its run.
+# from a dead cell: the trim, then three sessions of two held runs side by side. The generated
+# record, with the run's log after it, is written to doc/pairings.md.
 pairings: layout
 	$(SIGNOFF) sim pairings/pairings.toml pairings --corner typical --samples 0 -j 1 \
 		--out build/pairings | tee build/pairings.log
-	cp build/pairings/spec/pairings/typical/pairings.md build/pairings.md
+	{ cat build/pairings/spec/pairings/typical/pairings.md; printf '\n## Log\n\n'; \
+		sed 's/^/    /' build/pairings.log; } > doc/pairings.md
 
 # Long model records (THD against power and level, duty against DC input, a 32 ms spectrum) at
 # one corner. The model bench runs once for its parameters (its block runs and the transfer run,
