@@ -232,6 +232,20 @@ a test or run in this repository.
        operating point").
      - ``disabled`` bench, row disabled_op (pending), 16 codes at typical, slow_cold and fast_hot;
        unit tests in tests/test_opcheck.py
+   * - R24
+     - With no mismatch the held offset also moves with temperature. With the imid units on their
+       cascoded reference (R27) the midscale ratio holds to 0.02 % from 0 to 70 C, and the term of
+       the rest of the driver shows whole: the nominal part trimmed at tt, 1.2 V, 25 C reads +3.49
+       and -9.24 mV held at 1.2 V, 0 and 70 C (-1.28 and -3.11 mV before, when the old imid's own
+       -0.4 % of midscale from 27 to 70 C cancelled most of it).
+     - Blocks offset_held at fast_hot (-8.40 mV) and four of six tt pairings
+     - Open. Traced to the ramp's shape and the comparators rather than the references: the midscale
+       ratio reads 0.50214, 0.50223 and 0.50233 at 0, 27 and 70 C, and the ramp bend of R26 moves
+       the idle duty by a quarter of its bend parameter, of the same order as the term. The straight
+       ramp of R26 is the fix at the cause (doc/design_notes.md, "Temperature term of the held
+       offset").
+     - ``make pairings`` (doc/pairings.md); ``references`` bench at 0, 27 and 70 C; ``trim`` bench
+       at fast_hot (row offset_held)
    * - R27
      - R18 was still in the netlist and was the principal term of the offset's drift (about
        -60 mV a volt at tt, 25 C). A plain cascode did not fit above the 0.51 V reference under
@@ -246,3 +260,15 @@ a test or run in this repository.
        25 C, the nominal part reads -0.59 and +0.53 mV; held at slow_cold, +1.24 mV.
      - ``references`` bench (row midscale_supply) at three corners and the crossings; ``trim``
        bench (rows offset_supply, offset_held)
+   * - R31
+     - The held run powered up from an operating point, which failed source stepping on ff silicon
+       at 1.3 V and 70 C, so the trim session stopped at fast_hot with no held figure.
+     - No held figure at the fast corner
+     - Every held run at other conditions powers the part up from a dead cell: no operating point,
+       the pins ramped from 0 V over 5 us with the bias, code pins and audio inputs, en 1 us later,
+       and a check at en that the supply, the latch, vctrl, the generator's capacitor, the bridge
+       gates and the outputs sit at their reset levels. The session finishes at fast_hot: held
+       -8.40 mV (R24) and 199.7 kHz. Every power-up of the trim runs at three corners and of the
+       six pairings passed the check.
+     - ``trim`` bench at fast_hot (rows offset_held, carrier_held); ``make pairings``; unit tests
+       in tests/test_trim.py

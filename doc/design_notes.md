@@ -793,3 +793,63 @@ The idle bench now prints the current that the audio source drives into the inpu
 against 108.4 uW before: every block read as before but the bridge, whose share of the window went
 from 5.2 to 13.7 uA while none of its devices changed. The window holds the filter's start-up ring
 (idle_window in signoff/pending), whose phase moves with the idle duty and the duty slope.
+
+## Held runs from a dead cell
+
+The trim session's held run at fast_hot (ff, bcs passives, 1.3 V, 70 C) started from an operating
+point that failed gmin and source stepping, so the session stopped and printed no held figure.
+A tester powers a part from a dead cell, and so does the held run now: `tran ... uic` with no
+operating point, the cell's 10 uF charged by `.ic` and the pins ramped from 0 V over 5 us through
+an alter of vsup, with the bias current, the code pins and the audio inputs ramped with them and en
+rising 1 us after the ramp (bench/world.sp, `cell_ramp`; tokdrive/trim.py).
+
+- At en the session reads the supply, both latch outputs, vctrl, the generator's capacitor, the
+  four bridge gates and both outputs, and stops with the names of any that stand more than 10 % of
+  the supply from their reset level (2 % for the supply). Every power-up of the runs below passed
+  that check, so every self-biased block started from the dead supply at tt, ss and ff, 0 to 70 C.
+- After a dead cell the idle duty drifts by 2 to 3 mV at the receiver for about 60 us after en,
+  while the bias and input-block nodes come down from near vdd. A first reading of the trim taken
+  25 us after en carried that drift. The held reading starts 48 us after en and averages ten
+  periods; held at 1.1 and 1.3 V at typical it reads -0.54 and +0.51 mV, against -0.59 and
+  +0.53 mV from an operating point.
+- Attempt 1 powered every part up from a dead cell, the trim's first one too, with its first reading
+  60 us after en. That added 41 us of simulation to every session (428 us at typical against 381),
+  13 sessions in CI, while the operating point at the test conditions converges at every corner and
+  gives the same raw offset (+2.28 mV from the dead cell, +2.03 mV from the operating point, nominal
+  part at typical). Kept: the part at the test conditions starts from its operating point, as
+  before, and every held run at other conditions powers up from a dead cell.
+- With the dead-cell held run (commit 205dbc7, `signoff sim signoff/tokdrive.toml trim --corner C
+  --samples 0`, nominal part, extracted generator): fast_hot trims to (10, 2) and holds -8.40 mV
+  and 199.7 kHz; slow_cold trims to (25, -2) and holds +1.03 mV and 196.1 kHz; typical trims to
+  (17, -2), -0.28 mV and 199.1 kHz at the test, -0.33 mV held.
+
+## Temperature term of the held offset
+
+`make pairings` (commit 205dbc7, doc/pairings.md) trims the nominal part at tt, 1.2 V, 25 C to
+(17, -2) and holds it at tt at six pairings of supply and temperature, each from a dead cell. The
+supply term is small (-0.54 and +0.51 mV at 1.1 and 1.3 V, 25 C; 1.1 to 1.3 V moves the held
+offset by +2.2 mV at 0 C and -3.3 mV at 70 C), but the temperature term is not: +3.49 mV at 1.2 V,
+0 C and -9.24 mV at 1.2 V, 70 C, about -0.19 mV a degree. Before the imid change the same session
+read -1.28 and -3.11 mV there (the same pairings on commit a4cf378).
+
+- The references bench at tt, 1.2 V (`signoff sim signoff/tokdrive.toml references --corner
+  typical --at temp=T`) reads iaudio at zero input over Imin + Imax as 0.50214, 0.50223 and 0.50233
+  at 0, 27 and 70 C; with the input block of commit 1faddb3 it read 0.50759, 0.50629 and 0.50427.
+  The old imid units, in strong inversion with their drains on node a, lost 0.4 % of midscale from
+  27 to 70 C, and a change of 0.001 in that ratio moves the offset by about -2.7 mV (the nominal raw
+  offset went from -8.9 to +2.0 mV when the ratio went from 0.50629 to 0.50223). So the old imid put
+  about +5.4 mV at 70 C and -3.5 mV at 0 C into the held offset by chance, and cancelled most of a
+  term of the rest of the driver, which is about -9 mV at 70 C and +3.3 mV at 0 C. The new imid
+  follows Imin + Imax to 0.02 % over temperature and shows that term whole.
+- The rest lies where the midscale ratio does not reach: the ramp's shape, the comparators' delays
+  and trip levels. The triangle's bend (R26) moves the idle duty by about a quarter of the bend
+  parameter, and the model's fit puts that parameter at about 0.05 at typical and 0.07 at fast_hot:
+  a duty step of 0.005, the same order as the term measured (a duty difference of 0.01 between the
+  outputs is about 11 mV at the receiver), though that pair of corners mixes process with
+  temperature.
+  The generator bench at tt, 0 and 27 C reads slope ratios 0.943 to 1.046 and 0.944 to 1.057; at
+  70 C its window caught the start-up (lowest current 0.014 uA at 3.2 us), so it printed no ratio.
+- Not removed here. The cause sits in the generator's ramps (R26: uncascoded copies and loop drains
+  at 3 to 5 UT), which are redrawn straight next; giving imid a temperature slope to cancel the
+  bend again would trade the supply term back and would not follow the bend across process. The
+  held offset at fast_hot (-8.40 mV) and four of the six pairings stand in signoff/pending.
