@@ -518,17 +518,43 @@ def test_a_stalled_sequence_runs_once_more_from_its_start_at_a_shorter_step():
                                      "alterparam cell_ramp=0", "alterparam ton=2e-06", "reset", "option temp=25.0"]
 
 
-def test_a_stall_in_the_held_run_restarts_the_whole_sequence_at_the_test_conditions():
+def test_a_stall_in_a_held_run_that_powers_up_retries_that_run_alone():
     clean = FakeSpice()
     trim.trim_part(trim.Tester(clean), 1.3, 70.0)
     spice = FakeSpice(stall=[clean.started[1] + 1])
     tester = trim.Tester(spice)
     figures = trim.trim_part(tester, 1.3, 70.0)
     assert figures["retries"] == 1
-    assert [tran.split()[4] for tran in spice.trans] == [trim.MAX_STEP] * 2 + [trim.RETRY_STEP] * 2
+    assert [tran.split()[4] for tran in spice.trans] == [trim.MAX_STEP] * 2 + [trim.RETRY_STEP]
     restarts = [batch for batch in spice.sent if "reset" in batch]
-    assert [batch[0] for batch in restarts] == ["alterparam vdd=1.2", "alterparam vdd=1.3"] * 2
+    assert [batch[0] for batch in restarts] == ["alterparam vdd=1.2", "alterparam vdd=1.3", "alterparam vdd=1.3"]
+    assert restarts[2] == restarts[1]
     assert figures["carrier_khz"] == pytest.approx(216.0)
+    assert (figures["ftrim_code"], figures["otrim_code"]) == (16, -10)
+
+
+def test_a_stall_at_a_supply_end_retries_that_end_alone_and_keeps_the_shorter_step():
+    clean = FakeSpice()
+    trim.trim_part(trim.Tester(clean), 1.2, 25.0, (1.1, 1.3))
+    spice = FakeSpice(stall=[clean.started[1] + 1])
+    figures = trim.trim_part(trim.Tester(spice), 1.2, 25.0, (1.1, 1.3))
+    assert figures["retries"] == 1
+    restarts = [batch[0] for batch in spice.sent if "reset" in batch]
+    assert restarts == ["alterparam vdd=1.2", "alterparam vdd=1.1", "alterparam vdd=1.1", "alterparam vdd=1.3"]
+    assert [tran.split()[4] for tran in spice.trans] == [trim.MAX_STEP] * 2 + [trim.RETRY_STEP] * 2
+    assert figures["carrier_supply_khz"] == pytest.approx([216.0, 216.0])
+
+
+def test_a_stall_in_the_held_run_at_the_test_conditions_restarts_the_whole_sequence():
+    clean = FakeSpice()
+    trim.trim_part(trim.Tester(clean), 1.2, 25.0)
+    spice = FakeSpice(stall=[clean.runs])
+    figures = trim.trim_part(trim.Tester(spice), 1.2, 25.0)
+    assert figures["retries"] == 1
+    assert [tran.split()[4] for tran in spice.trans] == [trim.MAX_STEP, trim.RETRY_STEP]
+    restarts = [batch[0] for batch in spice.sent if "reset" in batch]
+    assert restarts == ["alterparam vdd=1.2", "alterparam vdd=1.2"]
+    assert figures["carrier_khz"] == pytest.approx(200.0)
 
 
 def test_a_second_stall_stops_the_session():

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .session import Session, SpiceError
-from .trim import Tester, deck, stalled, trim_codes
+from .trim import Tester, deck, held_alone, stalled, trim_codes
 
 PAIRINGS = ((1.1, 0.0), (1.1, 70.0), (1.3, 0.0), (1.3, 70.0), (1.2, 0.0), (1.2, 70.0))
 SESSIONS = 3  # held runs side by side after the trim; each pairing is a power-up of its own
@@ -35,16 +35,7 @@ def hold(tester, codes, pairings, khz):
     """(offset in V, carrier in kHz) at each pairing with the codes held, each from its own power-up.
     A stalled run is tried once more at the shorter step."""
     tester.codes = codes
-    readings = []
-    for vdd, temp in pairings:
-        try:
-            readings.append(tester.held(vdd, temp, khz))
-        except SpiceError as error:
-            if not stalled(error) or tester.retries:
-                raise
-            tester.slow_down()
-            readings.append(tester.held(vdd, temp, khz))
-    return readings
+    return [held_alone(tester, vdd, temp, khz) for vdd, temp in pairings]
 
 
 def outside(offset_mv, carrier_khz):

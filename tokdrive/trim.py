@@ -375,13 +375,30 @@ def trim_codes(tester):
     }
 
 
+def held_alone(tester, vdd, temp, khz):
+    """A held reading that powers the part up on its own, run once more at the shorter step if it
+    stalls, since it needs nothing from the runs before it but the codes."""
+    try:
+        return tester.held(vdd, temp, khz)
+    except SpiceError as error:
+        if not stalled(error) or tester.retries:
+            raise
+        tester.slow_down()
+        return tester.held(vdd, temp, khz)
+
+
 def sequence(tester, vdd, temp, supply_ends=()):
     """The trim, then the held reading, then a held reading at each of supply_ends at the test
-    temperature. Returns the figures to print; those of the supply ends are lists in their order."""
+    temperature. Returns the figures to print; those of the supply ends are lists in their order.
+    The held reading at the test conditions runs on from the trim, so a stall there goes back to the
+    start (trim_part); the others power up on their own and are retried alone."""
     figures = trim_codes(tester)
     khz_test = figures["carrier_test_khz"]
-    dc_held, khz_held = tester.held(vdd, temp, khz_test)
-    ends = [tester.held(end, TEST_TEMP, khz_test) for end in supply_ends]
+    if (vdd, temp) == (TEST_VDD, TEST_TEMP):
+        dc_held, khz_held = tester.held(vdd, temp, khz_test)
+    else:
+        dc_held, khz_held = held_alone(tester, vdd, temp, khz_test)
+    ends = [held_alone(tester, end, TEST_TEMP, khz_test) for end in supply_ends]
     return {
         **figures,
         "offset_mv": dc_held * 1e3,
