@@ -853,3 +853,32 @@ read -1.28 and -3.11 mV there (the same pairings on commit a4cf378).
   at 3 to 5 UT), which are redrawn straight next; giving imid a temperature slope to cancel the
   bend again would trade the supply term back and would not follow the bend across process. The
   held offset at fast_hot (-8.40 mV) and four of the six pairings stand in signoff/pending.
+
+## Power bench on a quarter period
+
+The power bench is CI's longest run: a 100 us DC run, then a 525 us tone read over half a period
+from 25 us with the filter starting at rest, and a second tone when the first misses 0.4 mW by
+more than 1.5 % (1,150 us at fast_hot in the clean-clone CI of commit ff0ad81).
+
+- Attempt 1 (commits d771bf9 and e7f239c, since taken back): a 58 us DC run whose input is the first
+  28 us of a nominal tone, then a 270 us tone whose filter starts preset (`.ic`) to its steady state
+  at the tone's phase, less the start-up kick of the carrier's first periods measured in the DC run.
+  Power is read over the quarter period from the receiver's zero crossing at 20 us to its peak;
+  the receiver's phase is fitted over the window and the filter's stored energy and the series
+  losses' part in other phases are taken out. `signoff sim signoff/tokdrive.toml power --corner C`
+  (schematic but the extracted generator, commit 205dbc7): fast_hot one tone, 328 us, 399.7 uW and
+  71.65 %; typical two tones (first 393.9 uW, 1.53 % low), 598 us, 400.2 uW and 74.17 %. The old
+  bench read 400.1 uW and 72.62 % at fast_hot (correction tone) and 395.9 uW and 74.38 % at
+  typical, so the new one misses the 0.2 points it was held to at fast_hot by 0.77.
+- Two checks on the same deck at fast_hot. A least-squares fit of the loss (supply less receiver
+  less the stored energy's derivative) to a constant and the second harmonic over the window gave
+  556.8 uW against 557.8 uW from the loss model, 71.78 %. The tone run stretched to 520 us and read
+  over the half period from 20 us with no correction gave 396.4 uW and 71.44 %. So the quarter
+  window reads its own run within 0.21 points, and the 1.2 points against the old bench lie in the
+  run itself: with the preset start the loss reads 7.6 uW higher than from rest. A residue of the
+  start-up kick (0.39 mA and 0.13 V over the first settled period at fast_hot, against 0.24 mA and
+  2 mV at typical), left ringing if its correction is off, would dissipate about that much; it was
+  not checked.
+- Kept: the old bench, whose reading the issue's tolerance is measured from. The quarter window
+  stays a candidate once its preset is shown to leave no ring at fast_hot; the first tone's size at
+  typical (1.53 % low) also needs the DC run's slope to land within 1.5 %.
