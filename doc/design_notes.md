@@ -879,6 +879,6 @@ more than 1.5 % (1,150 us at fast_hot in the clean-clone CI of commit ff0ad81).
   start-up kick (0.39 mA and 0.13 V over the first settled period at fast_hot, against 0.24 mA and
   2 mV at typical), left ringing if its correction is off, would dissipate about that much; it was
   not checked.
-- Kept: the old bench, whose reading the issue's tolerance is measured from. The quarter window
+- Kept: the old bench, which the new one was to match within 0.2 points and 2 uW. The quarter window
   stays a candidate once its preset is shown to leave no ring at fast_hot; the first tone's size at
   typical (1.53 % low) also needs the DC run's slope to land within 1.5 %.
