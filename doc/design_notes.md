@@ -822,6 +822,15 @@ rising 1 us after the ramp (bench/world.sp, `cell_ramp`; tokdrive/trim.py).
   --samples 0`, nominal part, extracted generator): fast_hot trims to (10, 2) and holds -8.40 mV
   and 199.7 kHz; slow_cold trims to (25, -2) and holds +1.03 mV and 196.1 kHz; typical trims to
   (17, -2), -0.28 mV and 199.1 kHz at the test, -0.33 mV held.
+- With the test run from its operating point, the held run at 1.1 V of the nominal session at
+  typical stopped with 'timestep too small' at 107.6 us of its own transient (5 ns limit), every
+  time, while the same held run after a dead-cell test run had finished. A stall sent the whole
+  session back to its start at the 2 ns step (627 us simulated). A held run that powers up on its
+  own needs nothing but the codes from the runs before it, so it is now retried alone at the 2 ns
+  step, and the runs after it keep that step: 455 us simulated (commit eac52e8, nominal part at
+  typical: -0.32 mV and 199.1 kHz held, -0.44 and +0.77 mV, 195.5 and 202.0 kHz at 1.1 and 1.3 V).
+  A stall in the held run at the test conditions, which runs on from the trim, still restarts the
+  session.
 
 ## Temperature term of the held offset
 
