@@ -869,25 +869,25 @@ The power bench is CI's longest run: a 100 us DC run, then a 525 us tone read ov
 from 25 us with the filter starting at rest, and a second tone when the first misses 0.4 mW by
 more than 1.5 % (1,150 us at fast_hot in the clean-clone CI of commit ff0ad81).
 
-- Attempt 1 (commits d771bf9 and e7f239c, since taken back): a 58 us DC run whose input is the first
+- Attempt 1 (commits d771bf9 and e7f239c, not on main): a 58 us DC run whose input is the first
   28 us of a nominal tone, then a 270 us tone whose filter starts preset (`.ic`) to its steady state
   at the tone's phase, less the start-up kick of the carrier's first periods measured in the DC run.
   Power is read over the quarter period from the receiver's zero crossing at 20 us to its peak;
   the receiver's phase is fitted over the window and the filter's stored energy and the series
   losses' part in other phases are taken out. `signoff sim signoff/tokdrive.toml power --corner C`
   (schematic but the extracted generator, commit 205dbc7): fast_hot one tone, 328 us, 399.7 uW and
-  71.65 %; typical two tones (first 393.9 uW, 1.53 % low), 598 us, 400.2 uW and 74.17 %. The old
-  bench read 400.1 uW and 72.62 % at fast_hot (correction tone) and 395.9 uW and 74.38 % at
-  typical, so the new one misses the 0.2 points it was held to at fast_hot by 0.77.
-- Two checks on the same deck at fast_hot. A least-squares fit of the loss (supply less receiver
-  less the stored energy's derivative) to a constant and the second harmonic over the window gave
-  556.8 uW against 557.8 uW from the loss model, 71.78 %. The tone run stretched to 520 us and read
-  over the half period from 20 us with no correction gave 396.4 uW and 71.44 %. So the quarter
-  window reads its own run within 0.21 points, and the 1.2 points against the old bench lie in the
-  run itself: with the preset start the loss reads 7.6 uW higher than from rest. A residue of the
-  start-up kick (0.39 mA and 0.13 V over the first settled period at fast_hot, against 0.24 mA and
-  2 mV at typical), left ringing if its correction is off, would dissipate about that much; it was
-  not checked.
-- Kept: the old bench, which the new one was to match within 0.2 points and 2 uW. The quarter window
-  stays a candidate once its preset is shown to leave no ring at fast_hot; the first tone's size at
-  typical (1.53 % low) also needs the DC run's slope to land within 1.5 %.
+  71.65 %; typical two tones (first 393.9 uW, 1.53 % low), 598 us, 400.2 uW and 74.17 %. The
+  half-period bench on the same netlist (clean-clone CI of commit 6bd1633, stopped by hand after
+  the driver's spec check) reads 400.0 uW and 71.66 % at fast_hot and 401.4 uW and 74.22 % at
+  typical: within 0.05 points and 1.2 uW.
+- It was first held against the half-period bench's figures of the netlist before the imid change
+  (72.62 % at fast_hot, 74.38 % at typical), which the input block's change had moved, and was taken
+  back on that wrong comparison before the CI above showed the new figures. Two checks on its own
+  deck at fast_hot also stand: a least-squares fit of the loss (supply less receiver less the stored
+  energy's derivative) to a constant and the second harmonic over the window gave 556.8 uW against
+  557.8 uW from the loss model (71.78 %), and the tone stretched to 520 us and read over the half
+  period from 20 us with no correction gave 396.4 uW and 71.44 %.
+- Not yet back on main, because it has not run at slow_cold, where the half-period bench's first
+  tone now stops with 'timestep too small' (efficiency in signoff/pending). Before it goes back:
+  a run at slow_cold, and the DC run's slope good enough that the first tone at typical lands
+  within 1.5 % (it read 1.53 % low, so typical ran two tones).
