@@ -100,44 +100,45 @@ signoff/tokdrive.toml logic` read 24,075 failures.
 
 The triangle generator is drawn (layout/trigen.py) and every driver bench simulates its extracted
 netlist with capacitance; the other blocks are schematics with estimated wire loads. Unless another
-run is named, a line comes from the clean-clone `bash .ci/run` of commit ff0ad81 (empty HOME,
+run is named, a line comes from the clean-clone `bash .ci/run` of commit c1a034d (empty HOME,
 shared/ beside the clone), whose `signoff run signoff/tokdrive.toml` runs each bench at typical,
 slow_cold and fast_hot (the trim at typical with 10 mismatch samples, and on the nominal part at
-typical, slow_cold and fast_hot, the typical session also held at 1.1 and 1.3 V). Every figure
-below comes from a run that finished. That CI ended SIGNOFF FAIL for the driver, on its faults
-check alone: the planted input-block fault cannot count as caught while the thd row misses at
-fast_hot without it. The fault now stands in signoff/pending, and the generator's configuration,
-which the failure stopped, was run apart (see "Cost").
+typical, slow_cold and fast_hot, the typical session also held at 1.1 and 1.3 V). That CI passed:
+the driver's configuration ended SIGNOFF OPEN (all that failed stands in signoff/pending) and the
+generator's SIGNOFF PASS. Every figure below comes from a run that finished; the power bench's run
+at slow_cold did not, and gives no figure.
 
 | Figure | Value | Bench |
 |---|---|---|
-| Duty-cycle slope, DC input | 0.909 /V at typical; 0.920 at slow_cold, 0.862 at fast_hot | transfer |
+| Duty-cycle slope, DC input | 0.974 /V at typical; 0.988 at slow_cold, 0.926 at fast_hot | transfer |
 | Carrier at code 16 | 196.1 kHz at typical; 172.8 and 217.0 kHz at slow_cold and fast_hot | transfer |
-| Quiescent power, 1.2 V | 108.4 uW at typical (per-block currents below) | idle |
-| Efficiency at 0.4 mW, 1.1 V | 74.4 % at 395.9 uW (typical) and 75.7 % at 401.2 uW (slow_cold), each in its first tone; 72.6 % at 400.1 uW (fast_hot), after the correction tone (first tone 410.1 uW) | power |
-| Start-up, en to settled PWM | 12.7 us at slow_cold, 14.0 us at fast_hot (16.0 us at typical) | startup |
-| DC across the receiver while disabled | -0.39 to -0.27 mV; outputs at most 2.9 mV | startup |
-| Input loop phase margin | 67.2 to 76.3 deg (30 cases) | loop |
-| Offset before trim, 10 samples | -44.5 to +19.3 mV; the nominal part reads -8.9 mV, and -0.23 mV after trim | trim, typical |
-| Offset after trim, 10 samples | -4.0 to +0.7 mV in nine samples; -13.2 mV in sample 6, whose raw -44.5 mV lies beyond the offset trim's reach | trim, typical |
+| Quiescent power, 1.2 V | 118.8 uW at typical (per-block currents below; the window's reading of the bridge moved, see idle_window in signoff/pending); 124.9 uW with the 5.11 uA that the audio source drives into the input resistors | idle |
+| Efficiency at 0.4 mW, 1.1 V | 74.2 % at 401.4 uW (typical) and 71.7 % at 400.0 uW (fast_hot), each in its first tone; at slow_cold the first tone stopped with 'timestep too small' at 473 us, so no figure (signoff/pending) | power |
+| Start-up, en to settled PWM | 12.7 us at slow_cold, 9.4 us at fast_hot (10.9 us at typical) | startup |
+| DC across the receiver while disabled | -0.45 to -0.33 mV; outputs at most 3.2 mV | startup |
+| Input loop phase margin | 67.9 to 76.7 deg (30 cases) | loop |
+| Offset before trim, 10 samples | -19.4 to +22.5 mV (other mismatch draws than earlier records, since the input block's devices changed); the nominal part reads +2.24 mV, and +0.07 mV after trim | trim, typical |
+| Offset after trim, 10 samples | -0.91 to +1.17 mV | trim, typical |
 | Carrier after trim, 10 samples | 198.8 to 200.7 kHz (extracted generator) | trim, typical |
-| Codes held at the corner, no mismatch | slow_cold: offset +6.61 mV, carrier 196.0 kHz; fast_hot: the held run's operating point fails source stepping and the session stops | trim |
-| Codes held at 1.1 and 1.3 V, 25 C, no mismatch | offset +6.41 and -5.58 mV, carrier 195.6 and 202.1 kHz | trim |
+| Codes held at the corner, no mismatch, powered up from a dead cell | slow_cold: offset +1.65 mV, carrier 195.9 kHz; fast_hot: offset -8.40 mV, over 4 mV (the temperature term, signoff/pending), carrier 199.7 kHz | trim |
+| Codes held at 1.1 and 1.3 V, 25 C, no mismatch | offset -0.44 and +0.77 mV, carrier 195.5 and 202.0 kHz | trim |
+| Codes held at tt, 1.1 to 1.3 V and 0 to 70 C, no mismatch | +2.2 to +4.4 mV at 0 C, -6.8 to -10.1 mV at 70 C (four of six pairings over 4 mV); carrier 192.6 to 202.9 kHz | `make pairings`, commit 205dbc7 (doc/pairings.md) |
+| Midscale against Imin + Imax, 1.1 to 1.3 V | 0.10, 0.12 and 0.09 % at typical, slow_cold and fast_hot | references |
 | Comparator delay at 2, 6 and 10 uA; level match | 11.1 to 19.6 ns; -0.4 to +1.6 ns | icomp |
 | Ramp slope ratio, end over start | 0.938 to 1.129 (extracted); fast_hot's falling ramp misses 1.1 | trigen |
 | Generator alone, extracted, code 16 | 197.1, 173.7 and 217.8 kHz at typical, slow_cold and fast_hot; DRC clean, LVS matched | `signoff run signoff/trigen.toml` |
 | Generator area and extracted devices | 350 x 300 um, 104,831 um2 (doc/trigen_layout.png); 96 MOS against 223 in the first layout | `make layout`, `signoff run signoff/trigen.toml` |
 | Carrier and idle duty against reltol 1e-4 and a 0.5 ns step | +0.058 % and -0.046 % (netlist before the bias resizing, not rerun) | `make accuracy` |
-| THD at 1 kHz and 0.4 mW (model) | 0.90 % at typical, 0.54 % at slow_cold; 1.11 % at fast_hot, over the specification's 1 % | model (doc/model.md) |
-| Model against transistors on duty slope | -0.17, -0.40 and -0.20 % at typical, slow_cold and fast_hot | model and transistors |
-| THD at 1 kHz and 1 mW, 1.3 V (model, stretch) | 6.2, 4.3 and 1.7 % at typical, slow_cold and fast_hot; the 1 mW tone clips | model |
+| THD at 1 kHz and 0.4 mW (model) | 0.94 % at typical, 0.58 % at slow_cold; 1.14 % at fast_hot, over the specification's 1 % | model (doc/model.md) |
+| Model against transistors on duty slope | -0.10, -0.40 and -0.38 % at typical, slow_cold and fast_hot | model and transistors |
+| THD at 1 kHz and 1 mW, 1.3 V (model, stretch) | 22.1 % at typical (at 0.91 mW, where the tone clips), 2.07 % at slow_cold and 3.15 % at fast_hot (1.10 mW) | model |
 | Trim register testbench failures; unknown outputs after reset | 0 in 20,000 cycles; 0 in 11 checks | logic (RTL in Icarus) |
 | Trim register, routed: worst setup and hold slack, violations | 78.03 ns and 0.189 ns over the slow and fast corners with a 5 % derate; 0 | flow |
 
 Supply current of each block at typical (idle bench): bias 17.2 uA, generator 29.6, Schmitt
-trigger 16.8, PWM comparator 7.6, input block 13.0, trim DACs 0.95, bridge and dead time 5.2 uA.
+trigger 16.8, PWM comparator 7.6, input block 13.2, trim DACs 0.95, bridge and dead time 13.7 uA.
 
-The crossings are recorded in doc/crossings.md (`make crossings`, run on an earlier cut). The
+The crossings are recorded in doc/crossings.md (`make crossings`, run on commit 3df9cfb). The
 Python model, its block runs and its long records are described in doc/model.md. The trim register
 above is RTL only and no driver bench includes it, so the whole-driver benches hold the code pins
 at static levels through 1 kohm, and the trim session steps them with 10 ns edges as a tester
@@ -150,44 +151,43 @@ The whole driver holds 399 MOS with the extracted generator (96 of them; 348 wit
 run with gear, a 5 ns step limit, reltol 1e-3 and chgtol 1e-17. About 60 % of a run's time is the
 PSP103 model's evaluation, so a run costs its MOS count times its Newton iterations; about half the
 time points sit in bursts at the comparator, latch and PWM edges (doc/design_notes.md, "Cost,
-second cut"). With 8 runs in parallel in the clean-clone CI of commit ff0ad81, each run had about
+second cut"). With 8 runs in parallel in the clean-clone CI of commit c1a034d, each run had about
 one core:
 
 | Bench | Runs | Median wall s | Longest wall s | Simulated us | Wall s per simulated ms |
 |---|---|---|---|---|---|
-| disabled | 3 | 48 | 98 | - | - |
-| flow | 1 | 122 | 122 | - | - |
-| icomp | 6 | 29 | 45 | - | - |
-| idle | 1 | 494 | 494 | 170 | 2909 |
+| disabled | 3 | 36 | 37 | - | - |
+| flow | 1 | 116 | 116 | - | - |
+| icomp | 6 | 20 | 22 | - | - |
+| idle | 1 | 444 | 444 | 170 | 2614 |
 | logic | 2 | 1 | 1 | - | - |
-| loop | 3 | 8 | 8 | - | - |
-| model | 9 | 507 | 546 | - | - |
-| power | 3 | 2131 | 4134 | 625 | 3488 |
-| startup | 3 | 642 | 652 | 240 | 2553 |
-| transfer | 3 | 385 | 410 | 119 | 3246 |
-| trigen | 3 | 151 | 154 | - | - |
-| trim | 13 | 639 | 1488 | 204 | 3584 |
+| loop | 3 | 5 | 5 | - | - |
+| model | 9 | 339 | 366 | - | - |
+| power | 3 | 1714 | 1800 | 625 | 2812 |
+| references | 3 | 1 | 1 | - | - |
+| startup | 3 | 417 | 439 | 240 | 1745 |
+| transfer | 3 | 321 | 351 | 119 | 2734 |
+| trigen | 6 | 98 | 101 | - | - |
+| trim | 13 | 578 | 1394 | 208 | 2894 |
 
-50 runs (the driver's configuration with its three faults; the generator's configuration did not
-run, because the driver's failure stopped `make signoff`), 26,494 wall seconds summed. The
-simulated time is the median run's; the power bench at fast_hot simulates 1,150 us, because its
-first tone lands 2.5 % high and the correction tone runs (the longest power run), while typical
-and slow_cold land in their first tone (625 us). The trim's nominal session at typical simulates
-416 us, because it also holds the codes at 1.1 and 1.3 V. The model bench's runs hold short block
-runs and an 88 us whole-driver transfer run (none at 1.3 V but at fast_hot, whose own supply is
-1.3 V); three of its nine runs are the planted fault's.
+56 runs (the driver's configuration with its three faults, and the generator's configuration),
+20,324 wall seconds summed. The simulated time is the median run's. Every power run simulated
+625 us or less: typical and fast_hot landed in their first tone, and slow_cold's first tone stopped
+at 473 us. The trim's nominal session at typical simulates 455 us, because it also holds the codes
+at 1.1 and 1.3 V and its held run at 1.1 V, stalled at the 5 ns step, runs again alone at 2 ns;
+slow_cold's held run did the same (354 us). The model bench's runs hold short block runs and an
+88 us whole-driver transfer run; three of its nine runs are the planted fault's.
 
-CI (`bash .ci/run`) took 5,091 s of wall time and its own line read 26,474 CPU seconds summed.
-Without the model bench, its fault and the flow (about 4,700 s together) that is about 21,800 s,
-against 23,106 s in the clean-clone CI of commit c755e19, 28,000 s in that of commit a3a3c82, and
-the 12,000 s that would let CI land in 120 minutes on a 2-core machine, which this release does
-not meet (signoff/pending, ci_cost). The same 10 us piece of the idle deck took 21.9 CPU s alone
-and 23 to 26 CPU s with eight copies side by side on a quiet machine, while CI's runs cost 2,500 to
-3,600 wall s per simulated ms against about 2,200 alone. The power bench's `minutes` (110) is less
-than twice the fast_hot run's loaded time (4,134 s), because twice would pass CI's own limit; every
-other whole-driver bench sets at least twice its loaded time. The extracted transfer run at typical took
-655 s against 548 s for the schematic generator, side by side (the 142 us deck at a 10 ns limit,
-runs of this release's development, 1.20 times).
+CI (`bash .ci/run`) took 4,002 s of wall time and its own line read 20,257 CPU seconds summed,
+against 26,474 s in the clean-clone CI of commit ff0ad81 and the 12,000 s that would let CI land
+in 120 minutes on a 2-core machine, which this release does not meet (signoff/pending, ci_cost).
+Most of the drop is the power bench at fast_hot, whose first tone now lands within 1.5 % and needs
+no correction tone, and runs that cost less per simulated ms on this machine. The same 10 us piece
+of the idle deck took 21.9 CPU s alone and 23 to 26 CPU s with eight copies side by side on a quiet
+machine. Each whole-driver bench's `minutes` is at least twice its longest loaded run here (power
+110 against 1,800 s, trim 55 against 1,394 s). The extracted transfer run at typical took 655 s
+against 548 s for the schematic generator, side by side (the 142 us deck at a 10 ns limit, runs
+of an earlier release's development, 1.20 times).
 
 `make robustness` (transfer and startup at three corners, the nominal part and two samples, carrier
 codes 8 and 24) finished 36 of 36 runs at the 5 ns limit, and 29 of 36 at 10 ns, with four
@@ -215,6 +215,12 @@ Python that imports klayout.db in `PYTHON_EXE` (default /opt/eda/bin/python3):
 
     make logic
     make flow
+
+The nominal part trimmed at typical and held at tt at 1.1, 1.2 and 1.3 V, each at 0 and 70 C, each
+held run powered up from a dead cell; the record and its log go to doc/pairings.md (about 30
+minutes on 4 cores):
+
+    make pairings
 
 The model's long records (THD against power and level, duty against DC input, a long spectrum) at
 one corner, from one model bench run (about 12 CPU minutes, reused when its folder is there);

@@ -81,14 +81,14 @@ Efficiency is taken at 1.1 V at every corner.
 
 | Parameter | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Duty-cycle slope, DC input (1/V) | 0.9 to 1.1 at typical, 0.75 to 1.25 | 0.909 | 0.920 | 0.862 | transfer, schematic with extracted generator |
+| Duty-cycle slope, DC input (1/V) | 0.9 to 1.1 at typical, 0.75 to 1.25 | 0.974 | 0.988 | 0.926 | transfer, schematic with extracted generator |
 | Carrier at code 16 (kHz) | | 196.1 | 172.8 | 217.0 | transfer, same run |
-| Quiescent power at 1.2 V (uW) | at most 120 | 108.4 | | | idle |
-| Efficiency at 0.4 mW, 1.1 V (%) | at least 70 | 74.4 | 75.7 | 72.6 | power |
-| Receiver power at which efficiency is taken (uW) | 392 to 408 | 395.9 | 401.2 | 400.1 | power |
-| Start-up, en to settled PWM (us) | at most 50 | 16.0 | 12.7 | 14.0 | startup |
-| DC across the receiver while disabled (mV) | -1 to 1 | -0.39 to -0.27 over the corners | | | startup |
-| Input loop phase margin (deg) | at least 60 | 67.2 to 76.3 over 30 cases and the corners | | | loop |
+| Quiescent power at 1.2 V (uW) | at most 120 | 118.8 | | | idle (its window's reading of the bridge is open, signoff/pending) |
+| Efficiency at 0.4 mW, 1.1 V (%) | at least 70 | 74.2 | no figure: the tone's transient stopped | 71.7 | power |
+| Receiver power at which efficiency is taken (uW) | 392 to 408 | 401.4 | | 400.0 | power |
+| Start-up, en to settled PWM (us) | at most 50 | 10.9 | 12.7 | 9.4 | startup |
+| DC across the receiver while disabled (mV) | -1 to 1 | -0.45 to -0.33 over the corners | | | startup |
+| Input loop phase margin (deg) | at least 60 | 67.9 to 76.7 over 30 cases and the corners | | | loop |
 | Comparator delay (ns) | at most 20 | 11.1 to 19.6 over levels and corners | | | icomp |
 
 ![Duty of outp against DC input at each corner, and its departure from a straight line (model, with the block runs of each corner)](datasheet_duty.png)
@@ -108,10 +108,10 @@ input block's noise from `.noise` are injected as a seeded sequence.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| THD at 1 kHz, 0.4 mW (%) | at most 1 | 0.90 | 0.54 | 1.11 | model |
-| THD at 1 kHz, 1 mW, 1.3 V (%) | stretch, 1 | 6.2 | 4.3 | 1.7 | model |
-| Model duty slope against transistors (%) | -3 to 3 | -0.17 | -0.40 | -0.20 | model and transistors |
-| In-band noise at the receiver, estimate (uV rms) | | 642 | 561 | 634 | model |
+| THD at 1 kHz, 0.4 mW (%) | at most 1 | 0.94 | 0.58 | 1.14 | model |
+| THD at 1 kHz, 1 mW, 1.3 V (%) | stretch, 1 | 22.1 (at 0.91 mW, clipped) | 2.07 | 3.15 (at 1.10 mW) | model |
+| Model duty slope against transistors (%) | -3 to 3 | -0.10 | -0.40 | -0.38 | model and transistors |
+| In-band noise at the receiver, estimate (uV rms) | | 662 | 593 | 644 | model |
 
 Nearly all of the distortion is HD2 from the bend of the generator's ramps, which grows at 70 C, so
 fast_hot misses the THD limit. At 1 mW the tone needs a modulation index near 1 and clips.
@@ -129,13 +129,14 @@ temperature.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| Offset before trim, 10 samples at typical (mV) | reported | -44.5 to +19.3 | trim |
-| Offset after trim, 10 samples (mV) | -4 to 4 | -4.0 to +0.7 in nine samples; -13.2 in one sample whose raw offset lies beyond the trim's reach | trim |
+| Offset before trim, 10 samples at typical (mV) | reported | -19.4 to +22.5 | trim |
+| Offset after trim, 10 samples (mV) | -4 to 4 | -0.91 to +1.17 | trim |
 | Carrier after trim, 10 samples (kHz) | 190 to 210 | 198.8 to 200.7 | trim |
-| Codes held at slow_cold, nominal part | -4 to 4 mV, 190 to 210 kHz | +6.61 mV, 196.0 kHz | trim |
-| Codes held at fast_hot, nominal part | -4 to 4 mV, 190 to 210 kHz | not measured: the held run's operating point fails | trim |
-| Codes held at 1.1 and 1.3 V, 25 C, nominal part | -4 to 4 mV, 190 to 210 kHz | +6.41 and -5.58 mV, 195.6 and 202.1 kHz | trim |
-| Nominal part at typical after trim | -4 to 4 mV, 190 to 210 kHz | -0.23 mV, 199.1 kHz (codes 17 and +10) | trim |
+| Codes held at slow_cold, nominal part | -4 to 4 mV, 190 to 210 kHz | +1.65 mV, 195.9 kHz | trim |
+| Codes held at fast_hot, nominal part | -4 to 4 mV, 190 to 210 kHz | -8.40 mV (misses), 199.7 kHz | trim |
+| Codes held at 1.1 and 1.3 V, 25 C, nominal part | -4 to 4 mV, 190 to 210 kHz | -0.44 and +0.77 mV, 195.5 and 202.0 kHz | trim |
+| Codes held at tt, 1.1 to 1.3 V, 0 and 70 C, nominal part | -4 to 4 mV, 190 to 210 kHz | +2.2 to +4.4 mV at 0 C, -6.8 to -10.1 mV at 70 C; 192.6 to 202.9 kHz | `make pairings`, commit 205dbc7 (doc/pairings.md) |
+| Nominal part at typical after trim | -4 to 4 mV, 190 to 210 kHz | +0.07 mV at the test, -0.32 mV held, 199.1 kHz (codes 17 and -2) | trim |
 
 ![Offset before and after trim, and the carrier after trim, over the ten samples at typical (extracted generator in the transistor driver)](datasheet_trim.png)
 
@@ -178,21 +179,23 @@ corner, and the model leaves out the bridge's switching and gate-drive losses, s
 that curve.
 
 Every unmet figure stands in signoff/pending, which CI prints. The main ones for a user are the
-THD at fast_hot, the offset held away from the test conditions (the nominal part drifts by about +6.4 mV at 1.1 V and
--5.6 mV at 1.3 V), one mismatch sample in ten whose raw offset lies beyond the trim range, the
-quiescent draw against the plan's budget, and the fast_hot held run, which does not start.
+THD at fast_hot; the trimmed offset at 70 C (the nominal part trimmed at 25 C drifts by about
+-0.19 mV a degree, -8.4 mV held at fast_hot and -6.8 to -10.1 mV at tt, 70 C), which the ramp's
+bend is traced to; the efficiency at slow_cold, whose power bench stopped in its tone; the raw
+offset's spread against its budget; and the quiescent draw against the plan's budget.
 
 ## Source of the figures
 
-The driver's figures come from the clean-clone CI of commit ff0ad81 (`bash .ci/run`, whose
+The driver's figures come from the clean-clone CI of commit c1a034d (`bash .ci/run`, whose
 `signoff run signoff/tokdrive.toml` runs every bench at the three corners and the trim with ten
-mismatch samples at typical). That run ended SIGNOFF FAIL on its faults check alone, because the
-planted input-block fault cannot count as caught while thd misses at fast_hot. The generator's own
-figures come from `signoff run signoff/trigen.toml` on a clean clone of the commit after it
-(SIGNOFF PASS). Blocks other than the generator are schematics with estimated wire loads.
+mismatch samples at typical, and the nominal part's trim at typical, slow_cold and fast_hot).
+That CI passed: the driver's configuration ended SIGNOFF OPEN and the generator's SIGNOFF PASS.
+Blocks other than the generator are schematics with estimated wire loads; the generator is its
+extracted layout.
 
 The plots datasheet_trim.png, datasheet_triangle.png and datasheet_duty.png are drawn by
 tokdrive/plots.py (`make datasheet-plots`) from that CI's run folder: values.csv for the trim,
 and the model bench's generator run and parameters at each corner for the triangle and the duty.
 model_records.png is drawn by tokdrive/records.py (`make model-plots`) from a model bench run at
-typical of this release's development.
+typical of an earlier release's development, before the input block's change (its THD at 0.4 mW
+read 0.90 % there against 0.94 % in the CI above); it was not drawn again.

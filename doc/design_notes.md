@@ -887,7 +887,8 @@ more than 1.5 % (1,150 us at fast_hot in the clean-clone CI of commit ff0ad81).
   energy's derivative) to a constant and the second harmonic over the window gave 556.8 uW against
   557.8 uW from the loss model (71.78 %), and the tone stretched to 520 us and read over the half
   period from 20 us with no correction gave 396.4 uW and 71.44 %.
-- Not yet back on main, because it has not run at slow_cold, where the half-period bench's first
-  tone now stops with 'timestep too small' (efficiency in signoff/pending). Before it goes back:
-  a run at slow_cold, and the DC run's slope good enough that the first tone at typical lands
-  within 1.5 % (it read 1.53 % low, so typical ran two tones).
+- At slow_cold, where the half-period bench's first tone now stops with 'timestep too small' at
+  473 us (efficiency in signoff/pending), the quarter-period deck (commit e7f239c on the netlist of
+  commit 17a7fa1) finished in one tone: 328 us, 395.5 uW and 75.40 %. It is not back on main yet,
+  because no clean-clone CI has run it; it also needs the DC run's slope good enough that the first
+  tone at typical lands within 1.5 % (it read 1.53 % low, so typical ran two tones).
