@@ -3,9 +3,9 @@ Design review
 
 The plan was read by reviewers who had no part in it, each hunting one kind of failure (normal
 operation; limits, errors and mode changes; budgets). They worked concrete cases by hand from the
-kit's model files and reported only faults they could show. A second reading of the plan added the
-case at the end of the table. The plan was fixed before design work, and each finding is covered by
-a test or run in this repository.
+kit's model files and reported only faults they could show. A second reading of the plan added case
+C1, and review runs of the whole driver added C2. The plan was fixed before design work, and each
+finding is covered by a test or run in this repository, except where its row says none yet.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,9 @@ a test or run in this repository.
        six pairings passed the check.
      - ``trim`` bench at fast_hot (rows offset_held, carrier_held); ``make pairings``; unit tests
        in tests/test_trim.py
+   * - C2
+     - Mismatch samples held at slow_cold and fast_hot fail: a slow sample's carrier trim ends at
+       code 31; fast samples miss 4 mV beyond the nominal part.
+     - Trim rows over mismatch
+     - Open (trim_corner_samples in signoff/pending)
+     - None yet (review runs only)

@@ -38,10 +38,12 @@ code pins and en as static levels through 1 kohm, and the trim session steps the
 
 ## Trim register
 
-In the product the code pins and en come from `trim_reg` (rtl/trim_reg.sv), which the tester loads
-once at production test. A 12-bit shift chain clocked by tck takes the word serially, and a shadow
-register drives the pins. The shadow changes only on a load strobe, so the analog side never sees
-a code or an enable while it is being shifted.
+In the product the code pins and en come from `trim_reg` (rtl/trim_reg.sv). It resets to ftrim 16,
+otrim 0 and en 0 and keeps nothing through a loss of supply, and the cell is changed in use, so the
+tester finds the codes once at production test; the SoC keeps them outside the IP and loads them
+into trim_reg after every power-up, before it sets en. A 12-bit shift chain clocked by tck takes
+the word serially, and a shadow register drives the pins. The shadow changes only on a load
+strobe, so the analog side never sees a code or an enable while it is being shifted.
 
 | Port | Direction | Function |
 |---|---|---|

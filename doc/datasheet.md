@@ -4,7 +4,7 @@ tokdrive drives the receiver of a hearing-aid SoC on IHP SG13G2. It is a class-D
 two-level PWM, running straight from a zinc-air cell. The carrier is a current triangle made by a
 translinear loop in weak inversion, compared with the input block's current by a current
 comparator. The idle duty-cycle offset and the carrier frequency are trimmed once at test (25 C,
-1.2 V) through a serial trim register, and the codes are then held.
+1.2 V), and the codes reach the driver through a serial trim register (see Pins).
 
 Figures below come from simulation only. Each names the bench and the run that made it and whether
 it comes from the model, the schematic or the extracted generator layout. Unless a row says
@@ -53,7 +53,12 @@ which is what the offset trim holds.
 | outp, outn | output | bridge outputs to the LC filter |
 
 In the SoC the code pins and en come from the trim register (rtl/trim_reg.sv), which holds them
-static while the tester shifts new codes.
+static while new codes are shifted. The register resets to ftrim 16, otrim 0 and en 0 and keeps
+nothing through a loss of supply, and the cell is changed in use. The tester therefore finds the
+codes once at production test; the SoC keeps them outside the IP and loads them into trim_reg after
+every power-up, before it sets en. A part left at the reset codes runs at its raw offset (-19.4 to
++22.5 mV over the ten samples at typical, trim bench) and at its code-16 carrier (172.8 and
+217.0 kHz at slow_cold and fast_hot, nominal part, transfer bench), outside both trim limits.
 
 ## Operating conditions
 
@@ -127,6 +132,17 @@ once more at the solved codes. A verify reading more than 1 mV or 2 kHz off earn
 tokdrive/trim.py holds the sequence. The trimmed part is then held at the corner's supply and
 temperature.
 
+Every reading is taken on the running part, and each averages five whole PWM periods. The part sits
+powered with en low (the session starts it from its operating point), en rises once and stays high
+from the first reading to the last, and the codes change through the trim register's load strobe
+while the part runs (each word loaded keeps en at 1; the session steps the code pins with 10 ns
+edges). The first reading starts 25 us after en, at the default codes, and each later one 5 us after
+a code step. After en, or after a power-up, at codes other than the defaults the idle DC settles
+slowly, so a reading taken then is no trim reading: a tester that enables the part afresh for each
+code pair does not read what this sequence reads. Even at the default codes the idle DC drifts by 2
+to 3 mV for about 60 us after en when the part comes up from a dead cell (doc/design_notes.md, "Held
+runs from a dead cell"); no run of the project times that settling at other codes.
+
 | Figure | Limit | Result | Source |
 |---|---|---|---|
 | Offset before trim, 10 samples at typical (mV) | reported | -19.4 to +22.5 | trim |
@@ -142,9 +158,9 @@ temperature.
 
 ## Trim register
 
-The tester loads the codes through `trim_reg` (rtl/trim_reg.sv), a 12-bit shift chain with a shadow
-register that drives the code pins and en. The pins change only on a load strobe, so the driver
-never sees a half-shifted code.
+The codes and en reach the driver through `trim_reg` (rtl/trim_reg.sv), a 12-bit shift chain with
+a shadow register that drives the code pins and en. The pins change only on a load strobe, so the
+driver never sees a half-shifted code.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -183,6 +199,12 @@ THD at fast_hot; the trimmed offset at 70 C (the nominal part trimmed at 25 C dr
 -0.19 mV a degree, -8.4 mV held at fast_hot and -6.8 to -10.1 mV at tt, 70 C), which the ramp's
 bend is traced to; the efficiency at slow_cold, whose power bench stopped in its tone; the raw
 offset's spread against its budget; and the quiescent draw against the plan's budget.
+
+The -8.4 mV at fast_hot is the nominal part's, not the worst part's: mismatch samples held at
+slow_cold and fast_hot fail. A slow sample whose carrier trim ends at code 31 falls below 190 kHz
+at slow_cold, and fast samples miss 4 mV at fast_hot by more than the nominal part. This comes
+from review runs of the whole driver; CI holds only the nominal part at those corners, so no
+record of the project gives these samples' figures.
 
 ## Source of the figures
 
